@@ -20,7 +20,10 @@ def read_words(path):
             text = line.split("#", 1)[0].strip()
             if not text:
                 continue
-            value = int(text, 0)
+            try:
+                value = int(text, 0)
+            except ValueError:
+                raise MeasureError(f"{path}: word {text} is not a number")
             if not 0 <= value < 16:
                 raise MeasureError(f"{path}: word {text} out of range")
             words.append(value)
