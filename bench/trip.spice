@@ -21,21 +21,21 @@ vref3 ref3 0 0.6
 
 xdec w ref req_out data_out vrx 0 tl_dec
 
-iw 0 w dc 0
+* wire current in units of the nominal i, set by vsweep
+vsweep x 0 dc 0
+bw 0 w i={inom}*v(x)
 
 .option method=gear reltol=1e-4
 .save v(req_out) v(data_out)
 
 .control
 set num_threads=1
-let istep = inom/1000
-let istop = 2.5*inom
-dc iw 0 $&istop $&istep
+dc vsweep 0 2.5 2m
 let half = vrx/2
-meas dc ilow when v(req_out)=half fall=1
-meas dc ihigh when v(data_out)=half rise=1
-let low_pct = 100*ilow/inom
-let high_pct = 100*ihigh/inom
+meas dc ulow when v(req_out)=half fall=1
+meas dc uhigh when v(data_out)=half rise=1
+let low_pct = 100*ulow
+let high_pct = 100*uhigh
 echo "low_pct = $&low_pct"
 echo "high_pct = $&high_pct"
 .endc

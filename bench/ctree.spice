@@ -1,0 +1,105 @@
+ctree bench: sixteen handshakes through the completion tree and the acknowledge path
+
+.include $ROOT/spice/tl_ctree.spice
+
+* stand-in for bench/route.spice until it exists; replace with its .include
+.subckt tl_route a b vss len=5
+r1 a n1 {229*len/5*rroute}
+c1 n1 vss {160f*len/5*croute}
+r2 n1 n2 {229*len/5*rroute}
+c2 n2 vss {160f*len/5*croute}
+r3 n2 n3 {229*len/5*rroute}
+c3 n3 vss {160f*len/5*croute}
+r4 n3 n4 {229*len/5*rroute}
+c4 n4 vss {160f*len/5*croute}
+r5 n4 b {229*len/5*rroute}
+c5 b vss {160f*len/5*croute}
+.ends
+
+.param tstop = 120n
+
+* supplies
+vvdd vdd 0 {vdd}
+vvrx vrx 0 {vrx}
+vvss vss 0 0
+
+* islands
+.model island_a d_cosim simulation="ivlng" sim_args=["$ROOT/build/island_a.vvp"]
+.model island_b d_cosim simulation="ivlng" sim_args=["$ROOT/build/island_b.vvp"]
+aisland_a [ack_d] [req_d data3_d data2_d data1_d data0_d] island_a
+aisland_b [done_d data3_r data2_r data1_r data0_r]
++ [rx_ack_d word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d] island_b
+
+* bridges
+.model to_digital adc_bridge(in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p)
+.model to_vdd dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p input_load=1f)
+.model to_vrx dac_bridge(out_low=0 out_high={vrx} out_undef={vrx/2} t_rise=40p t_fall=40p input_load=1f)
+aack_in [ack] [ack_d] to_digital
+adone_in [done] [done_d] to_digital
+adata_in [data3 data2 data1 data0] [data3_r data2_r data1_r data0_r] to_digital
+asend [req_d data3_d data2_d data1_d data0_d] [req_a data3_a data2_a data1_a data0_a] to_vdd
+arx_ack [rx_ack_d] [rx_ack_a] to_vrx
+aword [word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d]
++ [word3 word2 word1 word0 count4 count3 count2 count1 count0] to_vrx
+
+* kit drivers; the data path stands in for the encoders and decoders
+xreq reqin req_a vdd vss sg13g2_buf_2
+xr0 r0 reqin vrx vss sg13g2_buf_2
+xr1 r1 reqin vrx vss sg13g2_buf_2
+xr2 r2 reqin vrx vss sg13g2_buf_2
+xr3 r3 reqin vrx vss sg13g2_buf_2
+xd3 data3 data3_a vdd vss sg13g2_buf_2
+xd2 data2 data2_a vdd vss sg13g2_buf_2
+xd1 data1 data1_a vdd vss sg13g2_buf_2
+xd0 data0 data0_a vdd vss sg13g2_buf_2
+xrx_ack rx_ack rx_ack_a vrx vss sg13g2_buf_2
+
+* completion tree and acknowledge path
+xtree r0 r1 r2 r3 rx_ack done ackc vrx vss tl_ctree
+xdrv ackc wack_rx vrx vss tl_ackdrv
+xroute wack_rx wack vss tl_route len=5
+xackrx wack ack vdd vss tl_ackrx
+xload load_ack ack vdd vss sg13g2_buf_2
+
+.option method=gear reltol=1e-4
+.save v(reqin) v(done) v(ack) v(ackc) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
++ v(count4) v(count3) v(count2) v(count1) v(count0)
+.tran 10p {tstop}
+
+.control
+set num_threads=1
+run
+
+* cycle and handshake count
+meas tran req_first when v(reqin)={vdd/2} rise=1
+meas tran req_last when v(reqin)={vdd/2} rise=16
+let cycle_ns = (req_last - req_first) / 15 * 1e9
+print cycle_ns
+meas tran c4 find v(count4) at={tstop}
+meas tran c3 find v(count3) at={tstop}
+meas tran c2 find v(count2) at={tstop}
+meas tran c1 find v(count1) at={tstop}
+meas tran c0 find v(count0) at={tstop}
+let handshakes = (16 * (c4 > {vrx/2}) + 8 * (c3 > {vrx/2}) + 4 * (c2 > {vrx/2}) + 2 * (c1 > {vrx/2}) + (c0 > {vrx/2}))
+print handshakes
+meas tran req_end find v(reqin) at={tstop}
+meas tran ack_end find v(ack) at={tstop}
+
+* bit order known answer: the sixth capture is word 0xd, count 6
+meas tran t_sixth when v(rx_ack)={vrx/2} rise=6
+meas tran w3 find v(word3) at=t_sixth
+meas tran w2 find v(word2) at=t_sixth
+meas tran w1 find v(word1) at=t_sixth
+meas tran w0 find v(word0) at=t_sixth
+meas tran n4 find v(count4) at=t_sixth
+meas tran n3 find v(count3) at=t_sixth
+meas tran n2 find v(count2) at=t_sixth
+meas tran n1 find v(count1) at=t_sixth
+meas tran n0 find v(count0) at=t_sixth
+let word_sixth = 8 * (w3 > {vrx/2}) + 4 * (w2 > {vrx/2}) + 2 * (w1 > {vrx/2}) + (w0 > {vrx/2})
+let count_sixth = 16 * (n4 > {vrx/2}) + 8 * (n3 > {vrx/2}) + 4 * (n2 > {vrx/2}) + 2 * (n1 > {vrx/2}) + (n0 > {vrx/2})
+print word_sixth count_sixth
+
+wrdata ctree.txt v(reqin) v(done) v(ack) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
+.endc
+.end
