@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/trilink.toml
-ISLANDS := $(patsubst tb/%.sv,build/%.vvp,$(wildcard tb/island_*.sv))
+ISLANDS := $(patsubst tb/%.sv,build/%.vvp,$(wildcard tb/*.sv))
 
 .PHONY: all build link trip bit tests signoff test clean
 

@@ -16,7 +16,7 @@ r5 n4 b {229*len/5*rroute}
 c5 b vss {160f*len/5*croute}
 .ends
 
-.param tstop = 120n
+.param tstop = 100n
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -24,11 +24,10 @@ vvrx vrx 0 {vrx}
 vvss vss 0 0
 
 * islands
-.model island_a d_cosim simulation="ivlng" sim_args=["$ROOT/build/island_a.vvp"]
-.model island_b d_cosim simulation="ivlng" sim_args=["$ROOT/build/island_b.vvp"]
-aisland_a [ack_d] [req_d data3_d data2_d data1_d data0_d] island_a
-aisland_b [done_d data3_r data2_r data1_r data0_r]
-+ [rx_ack_d word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d] island_b
+.model islands d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/islands.vvp"]
+aislands [ack_d done_d data3_r data2_r data1_r data0_r]
++ [req_d data3_d data2_d data1_d data0_d
++ rx_ack_d word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d] islands
 
 * bridges
 .model to_digital adc_bridge(in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p)
@@ -62,43 +61,47 @@ xackrx wack ack vdd vss tl_ackrx
 xload load_ack ack vdd vss sg13g2_buf_2
 
 .option method=gear reltol=1e-4
-.save v(reqin) v(done) v(ack) v(ackc) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
+.save v(vdd) v(vrx) v(reqin) v(done) v(ack) v(ackc) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 .tran 10p {tstop}
 
 .control
 set num_threads=1
 run
+let tstop = 99.9n
+let half_vdd = v(vdd)[0] / 2
+let half_vrx = v(vrx)[0] / 2
 
 * cycle and handshake count
-meas tran req_first when v(reqin)={vdd/2} rise=1
-meas tran req_last when v(reqin)={vdd/2} rise=16
+meas tran req_first when v(reqin)=$&half_vdd rise=1
+meas tran req_last when v(reqin)=$&half_vdd rise=16
 let cycle_ns = (req_last - req_first) / 15 * 1e9
 print cycle_ns
-meas tran c4 find v(count4) at={tstop}
-meas tran c3 find v(count3) at={tstop}
-meas tran c2 find v(count2) at={tstop}
-meas tran c1 find v(count1) at={tstop}
-meas tran c0 find v(count0) at={tstop}
-let handshakes = (16 * (c4 > {vrx/2}) + 8 * (c3 > {vrx/2}) + 4 * (c2 > {vrx/2}) + 2 * (c1 > {vrx/2}) + (c0 > {vrx/2}))
+meas tran c4 find v(count4) at=$&tstop
+meas tran c3 find v(count3) at=$&tstop
+meas tran c2 find v(count2) at=$&tstop
+meas tran c1 find v(count1) at=$&tstop
+meas tran c0 find v(count0) at=$&tstop
+let handshakes = 16*(c4 gt half_vrx) + 8*(c3 gt half_vrx) + 4*(c2 gt half_vrx) + 2*(c1 gt half_vrx) + (c0 gt half_vrx)
 print handshakes
-meas tran req_end find v(reqin) at={tstop}
-meas tran ack_end find v(ack) at={tstop}
+meas tran ack_sixteenth when v(ack)=$&half_vdd fall=16
+meas tran req_end find v(reqin) at=$&tstop
 
 * bit order known answer: the sixth capture is word 0xd, count 6
-meas tran t_sixth when v(rx_ack)={vrx/2} rise=6
-meas tran w3 find v(word3) at=t_sixth
-meas tran w2 find v(word2) at=t_sixth
-meas tran w1 find v(word1) at=t_sixth
-meas tran w0 find v(word0) at=t_sixth
-meas tran n4 find v(count4) at=t_sixth
-meas tran n3 find v(count3) at=t_sixth
-meas tran n2 find v(count2) at=t_sixth
-meas tran n1 find v(count1) at=t_sixth
-meas tran n0 find v(count0) at=t_sixth
-let word_sixth = 8 * (w3 > {vrx/2}) + 4 * (w2 > {vrx/2}) + 2 * (w1 > {vrx/2}) + (w0 > {vrx/2})
-let count_sixth = 16 * (n4 > {vrx/2}) + 8 * (n3 > {vrx/2}) + 4 * (n2 > {vrx/2}) + 2 * (n1 > {vrx/2}) + (n0 > {vrx/2})
-print word_sixth count_sixth
+meas tran t_sixth when v(rx_ack)=$&half_vrx rise=6
+meas tran w3 find v(word3) at=$&t_sixth
+meas tran w2 find v(word2) at=$&t_sixth
+meas tran w1 find v(word1) at=$&t_sixth
+meas tran w0 find v(word0) at=$&t_sixth
+meas tran n4 find v(count4) at=$&t_sixth
+meas tran n3 find v(count3) at=$&t_sixth
+meas tran n2 find v(count2) at=$&t_sixth
+meas tran n1 find v(count1) at=$&t_sixth
+meas tran n0 find v(count0) at=$&t_sixth
+let word_sixth = 8*(w3 gt half_vrx) + 4*(w2 gt half_vrx) + 2*(w1 gt half_vrx) + (w0 gt half_vrx)
+let count_sixth = 16*(n4 gt half_vrx) + 8*(n3 gt half_vrx) + 4*(n2 gt half_vrx) + 2*(n1 gt half_vrx) + (n0 gt half_vrx)
+print word_sixth
+print count_sixth
 
 wrdata ctree.txt v(reqin) v(done) v(ack) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
 .endc

@@ -26,12 +26,12 @@ vsweep x 0 dc 0
 bw 0 w i={inom}*v(x)
 
 .option method=gear reltol=1e-4
-.save v(req_out) v(data_out)
+.save v(req_out) v(data_out) v(vrx)
 
 .control
 set num_threads=1
 dc vsweep 0 2.5 2m
-let half = vrx/2
+let half = v(vrx)[0]/2
 meas dc ulow when v(req_out)=half fall=1
 meas dc uhigh when v(data_out)=half rise=1
 let low_pct = 100*ulow

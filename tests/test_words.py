@@ -42,3 +42,21 @@ def test_garbled_word_fails(tmp_path):
     path.write_text("\n".join(["0x1"] * 15 + ["one"]) + "\n")
     with pytest.raises(linkmeas.MeasureError):
         linkmeas.read_words(path)
+
+
+def island_words(text):
+    for line in text.splitlines():
+        if "localparam" in line and "WORDS" in line:
+            digits = line.split("'h", 1)[1].split(";", 1)[0].replace("_", "")
+            return [int(digit, 16) for digit in digits]
+    raise AssertionError("no WORDS localparam in the islands")
+
+
+def test_island_a_sends_the_bench_sequence():
+    text = (ROOT / "tb" / "islands.sv").read_text()
+    assert island_words(text) == linkmeas.read_words(ROOT / "bench" / "words.txt")
+
+
+def test_island_parser_sees_a_swapped_word():
+    text = "localparam logic [63:0] WORDS = 64'h3064_fd9a_17e8_2bc5;"
+    assert island_words(text) != linkmeas.read_words(ROOT / "bench" / "words.txt")
