@@ -2,19 +2,7 @@ ctree bench: sixteen handshakes through the completion tree and the acknowledge 
 
 .include $ROOT/spice/tl_ctree.spice
 
-* stand-in for bench/route.spice until it exists; replace with its .include
-.subckt tl_route a b vss len=5
-r1 a n1 {229*len/5*rroute}
-c1 n1 vss {160f*len/5*croute}
-r2 n1 n2 {229*len/5*rroute}
-c2 n2 vss {160f*len/5*croute}
-r3 n2 n3 {229*len/5*rroute}
-c3 n3 vss {160f*len/5*croute}
-r4 n3 n4 {229*len/5*rroute}
-c4 n4 vss {160f*len/5*croute}
-r5 n4 b {229*len/5*rroute}
-c5 b vss {160f*len/5*croute}
-.ends
+.include $ROOT/bench/route.spice
 
 .param tstop = 100n
 
