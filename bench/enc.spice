@@ -21,18 +21,24 @@ xbr req_in reqsrc vdd vss sg13g2_buf_2
 xbias iref range_fast range_slow vbp wbias vdd vss tl_bias
 xenc vbp req_in data_in w vdd vss tl_enc
 xroute w far vss tl_route len=5
-xload far far vss vss sg13_lv_nmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u
-vsense wbias wbias_end 0
-xbroute wbias_end wfar vss tl_route len=5
+vmeas far far_d 0
+xload far_d far_d vss vss sg13_lv_nmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+xbroute wbias wfar vss tl_route len=5
 xbload wfar wfar vss vss sg13_lv_nmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 
 .option method=gear reltol=1e-4
-.save i(xload.d) v(far) v(w)
+.save v(far) i(vmeas)
 .control
 set num_threads=1
 tran 0.5n 3.0u
-let ifar = v(far)
-meas tran vw_idle find v(w) at=1.55u
-meas tran i_idle_a find @xload.xn1[id] at=1.55u
+meas tran i_idle find i(vmeas) at=1.55u
+meas tran i_one find i(vmeas) at=1.85u
+meas tran i_zero find i(vmeas) at=2.45u
+meas tran i_dip min i(vmeas) from=1.6u to=1.7u
+let i_idle_ua = i_idle * 1e6
+let i_one_ua = i_one * 1e6
+let i_zero_ua = i_zero * 1e6
+let i_dip_ua = i_dip * 1e6
+print i_idle_ua i_one_ua i_zero_ua i_dip_ua
 .endc
 .end
