@@ -24,14 +24,24 @@ island, and there is no trim.
 The table is filled from `signoff run` (spec/table.md) and from the benches run by hand. A figure
 that has not been produced by a run is not given.
 
-| Row | Limit | Figure | Run | Source |
+| Row or figure | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| words_typical | 0 errors | not yet run | | schematic |
-| latency_fast | 6 ns | not yet run | | schematic |
-| latency_slow | 20 ns | not yet run | | schematic |
-| supply_fast | 2.4 mA | not yet run | | schematic |
-| supply_slow | 0.8 mA | not yet run | | schematic |
-| threshold sigma (slow range) | 4% of I | not yet run | | schematic |
+| words_typical | 0 errors | not run yet | | |
+| latency_fast | 6 ns | not run yet | | |
+| latency_slow | 20 ns | not run yet | | |
+| supply_fast | 2.4 mA | not run yet | | |
+| supply_slow | 0.8 mA | not run yet | | |
+| threshold_low_sigma | 4% of I | 1.63% of I | `make test` (signoff run), trip bench, tt, slow range, 30 samples | schematic |
+| threshold_high_sigma | 4% of I | 4.55% of I, unmet | `make test` (signoff run), trip bench, tt, slow range, 30 samples | schematic |
+| trip points, fast range | | 48.1% and 149.1% of I | `signoff sim ... trip --corner tt --at fast=1 --samples 0` | schematic |
+| trip points, slow range | | 49.1% and 149.7% of I | `signoff sim ... trip --corner tt --at fast=0 --samples 0` | schematic |
+| wire current, fast range | | 39.4, 0.1 and 78.7 uA (idle, zero, one), least 37.2 uA from idle to one | `signoff sim ... enc --corner tt --at fast=1` | schematic |
+| wire current, slow range | | 13.05, 0.1 and 26.1 uA, least 11.7 uA from idle to one | `signoff sim ... enc --corner tt --at fast=0` | schematic |
+| handshake cycle, completion tree and acknowledge path | | 3.19 ns, 16 handshakes | `signoff sim ... ctree --corner tt` | schematic |
+
+The trip bench still drives the bias line from a bench current source in place of tl_bias, so its
+figures leave out the transmit side of the bias chain. The slow-range idle current is 8.8% above
+12 uA.
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
