@@ -14,7 +14,7 @@ vvss vss 0 0
 * islands
 .model islands d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/islands.vvp"]
 aislands [ack_d done_d data3_r data2_r data1_r data0_r]
-+ [req_d data3_d data2_d data1_d data0_d
++ [finished_d req_d data3_d data2_d data1_d data0_d
 + rx_ack_d word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d] islands
 
 * bridges

@@ -6,7 +6,8 @@ link bench: four bits with 1 mm and 5 mm routes, islands in d_cosim at the short
 .include $ROOT/spice/tl_rx.spice
 .include $ROOT/bench/route.spice
 
-.param tstop = {500n + (1 - fast) * 1000n}
+* the run stops when island a flags the end; tstop only caps a hung link
+.param tstop = {600n + (1 - fast) * 900n}
 
 * supplies; drivers and loads have their own so that idd holds the link alone
 vvdd vdd 0 {vdd}
@@ -25,9 +26,11 @@ vfast range_fast_s 0 {fast * vdd}
 vslow range_slow_s 0 {(1 - fast) * vdd}
 
 * islands
-.model islands d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/islands.vvp"]
+* A 100 ps delay keeps d_cosim from cutting steps to 3 ps at every island edge, and with
+* default reltol and a 100 ps step cap no step is rejected after the islands have advanced.
+.model islands d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/islands.vvp"]
 aislands [ack_d done_d dq3_d dq2_d dq1_d dq0_d]
-+ [req_d din3_d din2_d din1_d din0_d
++ [finished_d req_d din3_d din2_d din1_d din0_d
 + rx_ack_d word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d] islands
 
 * bridges
@@ -39,6 +42,7 @@ aack_in [ack] [ack_d] to_digital_tx
 arx_in [done dq3 dq2 dq1 dq0] [done_d dq3_d dq2_d dq1_d dq0_d] to_digital_rx
 asend [req_d din3_d din2_d din1_d din0_d] [req_a din3_a din2_a din1_a din0_a] to_vdd
 arx_ack [rx_ack_d] [rx_ack_a] to_vrx
+afinished [finished_d] [finished] to_vrx
 aword [word3_d word2_d word1_d word0_d count4_d count3_d count2_d count1_d count0_d]
 + [word3 word2 word1 word0 count4 count3 count2 count1 count0] to_vrx
 
@@ -76,13 +80,14 @@ xld2 ld2 dq2 vload vss sg13g2_inv_1
 xld3 ld3 dq3 vload vss sg13g2_inv_1
 xldn ldn done vload vss sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(vdd) v(vrx) v(reqin) v(din0) v(din1) v(din2) v(din3) v(rq0) v(rq1) v(rq2) v(rq3)
-+ v(dq0) v(dq1) v(dq2) v(dq3) v(done) v(ack) i(vvdd) i(vvrx)
-.tran 20p {tstop}
++ v(dq0) v(dq1) v(dq2) v(dq3) v(done) v(ack) v(finished) i(vvdd) i(vvrx)
+.tran 20p {tstop} 0 100p
 
 .control
 set num_threads=1
+stop when v(finished) > 0.5
 run
 meas tran idd_tx avg i(vvdd)
 meas tran idd_rx avg i(vvrx)
