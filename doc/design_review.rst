@@ -21,13 +21,16 @@ been run in the project so far.
      - blocks latency_fast
      - Latency budget rebuilt from the node equations, comparator nodes under 15 fF, make-before-break
        only towards a one.
-     - bit bench at slow_hot in both ranges, then link latency_ns. Open: the bit bench is not run at
-       slow_hot yet.
+     - bit bench at slow_hot in both ranges, then link latency_ns. Run in ``signoff run``: the
+       zero after a settled idle takes 8.92 ns in the fast range at slow_hot, and the worst link
+       word 12.93 ns. Open, latency_fast is pending.
    * - R2
      - A scaled-down copy A slows the slow-range zero word to 21.6 to 26.6 ns.
      - blocks latency_slow
      - Copies A and B of equal units, source A of 0.5I.
-     - tl_dmir uses equal units; bit bench in the slow range at slow_hot. Open.
+     - tl_dmir uses equal units. Bit bench in the slow range at slow_hot, run in ``signoff run``:
+       the zero after a settled idle takes 17.84 ns, the worst pair (a one after a zero) 24.53 ns.
+       Open, latency_slow is pending.
    * - R3
      - Latency counted from req_in hides the data set-up time.
      - loses margin
@@ -39,7 +42,8 @@ been run in the project so far.
      - loses margin
      - The link bench runs the islands at the shortest turnaround, and the model is characterised
        per pair of successive symbols.
-     - link bench islands, link at a second turnaround outside CI. Open.
+     - The link and bit benches run their islands at the shortest turnaround (tb/islands.sv,
+       tb/bit_islands.sv). The link at a second turnaround is not run yet.
    * - R5
      - Sixteen words sent once give fewer changes than both 5 mm bits need.
      - cosmetic
@@ -74,19 +78,22 @@ been run in the project so far.
      - loses margin
      - Switch length at least 0.5 um, leg drain budgeted from ground, rx diode at gm/Id of 12 or
        more.
-     - trip bench at slow_cold with vdd 1.08 V and vrx 1.32 V, fast range. Open.
+     - trip bench at slow_cold with vdd 1.08 V and vrx 1.32 V, fast range, run by hand: 45.0% and
+       138.9% of I. The 2I level at that corner is not printed by any bench yet. Open.
    * - R11
      - In the fast range at vrx 1.08 V the reference diode and the tl_rxbias leg leave the leg in
        triode, so the thresholds fall to 0.41I and 1.23I.
      - loses margin
      - Overdrives of the two add to at most 0.32 V in slow-range values, no cascode.
-     - trip bench at slow_cold, fast range, vrx 1.08 V. Open.
+     - trip bench at slow_cold, fast range, vrx 1.08 V, run by hand: 44.3% and 136.9% of I, so the
+       thresholds sag by 9% against tt. Open until the decoder reference stack is resized.
    * - R12
      - The locked rows imply 24 link runs, and the 4 CPU-minute cap per run was not measured.
      - loses margin (CI time)
      - The model's reference is a one-bit bench, and one slow-range link run is timed at slow_cold.
-     - Timed run recorded in the README, CI wall time printed by .ci/run. Open: the link has not run
-       yet.
+     - A slow-range link run at slow_cold took 1.6 CPU minutes, recorded in the README, and sets
+       the link bench's ``minutes``. The 24 link runs of ``signoff run`` took 42 CPU minutes with
+       the rest, 5.4 minutes on 8 cores. .ci/run prints its wall time. Done.
    * - S1
      - A zero word at slow_hot: comparator node A idles near 0 V and its inverter trips near 0.5 V,
        so 15 fF needs about 7.5 fC rather than 4 fC. The recomputed fast-range total is about 6.2 ns.
@@ -95,5 +102,7 @@ been run in the project so far.
      - Hold comparator node A near its inverter's threshold at idle so that Q_c stays under 3 fC,
        and size the input pair for sigma at -20 C, closing both budgets together before the array
        is drawn.
-     - bit bench at slow_hot in the fast range, and the trip bench with mismatch at slow_cold. Open,
-       listed in signoff/pending under latency_fast.
+     - Bit bench at slow_hot in the fast range: the zero after a settled idle takes 8.92 ns, more
+       than the 6.2 ns of the hand calculation, so the case holds. Trip bench with 30 samples at
+       slow_cold, run by hand: 5.39% of I for the 1.5I threshold against 4.99% at tt. Open, listed
+       in signoff/pending under latency_fast and threshold_high_sigma.

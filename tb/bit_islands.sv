@@ -3,10 +3,10 @@
 // Both islands sit in one module because the Icarus engine behind d_cosim
 // holds one design a process.
 module bit_islands (
-    input  wire [2:0]  in,   // {ack, done, data_out}
-    output reg  [10:0] out   // {finished, req_in, data_in, rx_ack, count[3:0], wrong[2:0]}
+    input  wire [2:0] in,   // {ack, done, data_out}
+    output reg  [3:0] out   // {finished, req_in, data_in, rx_ack}
 );
-    // bench/bit.spice measures the pairs in this order (0 from idle, then 00, 01, 11, 10 and 01)
+    // same order as SYMBOLS in bench/bitmeas.py: 0 from idle, then 00, 01, 11, 10 and 01
     localparam int SYMBOLS = 6;
     localparam logic [SYMBOLS - 1:0] SEQUENCE = 6'b001101;
     localparam real T_START = 20.0;
@@ -16,37 +16,32 @@ module bit_islands (
 
     wire ack = in[2];
     wire done = in[1];
-    wire data_out = in[0];
     integer index;
 
-    initial out = 11'b0;
+    initial out = 4'b0;
 
     // island a: four-phase sender at the shortest turnaround
     initial begin
         #(T_START);
         for (index = 0; index < SYMBOLS; index = index + 1) begin
-            out[8] = SEQUENCE[SYMBOLS - 1 - index];
-            #(T_SETUP) out[9] = 1'b1;
+            out[1] = SEQUENCE[SYMBOLS - 1 - index];
+            #(T_SETUP) out[2] = 1'b1;
             wait (ack === 1'b1);
-            out[9] = 1'b0;
+            out[2] = 1'b0;
             wait (ack === 1'b0);
         end
 
         // the bench stops the analog run here, so a stray capture must show by then
-        #(T_TAIL) out[10] = 1'b1;
+        #(T_TAIL) out[3] = 1'b1;
     end
 
-    // island b: capture on done, then rx_ack, released after done falls
+    // island b: rx_ack after done, released after done falls
     initial begin
         forever begin
             wait (done === 1'b1);
-            if (out[6:3] < SYMBOLS && data_out !== SEQUENCE[SYMBOLS - 1 - out[6:3]])
-                out[2:0] = out[2:0] + 3'd1;
-            if (out[6:3] != 4'hf)
-                out[6:3] = out[6:3] + 4'd1;
-            #(T_REACT) out[7] = 1'b1;
+            #(T_REACT) out[0] = 1'b1;
             wait (done === 1'b0);
-            #(T_REACT) out[7] = 1'b0;
+            #(T_REACT) out[0] = 1'b0;
         end
     end
 endmodule

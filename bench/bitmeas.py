@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Symbol errors and latency per pair of successive symbols of the one-bit bench."""
+
+import os
+import sys
+
+from linkmeas import T_SU_NS, MeasureError, column, edges, read_wave, value_at
+
+# the sequence that tb/bit_islands.sv sends after its settled idle
+SYMBOLS = (0, 0, 1, 1, 0, 1)
+PAIRS = ("00", "01", "10", "11")
+
+
+def measure(wave, symbols=SYMBOLS):
+    time = column(wave, "time")
+    tx_half = max(column(wave, "vdd")) / 2
+    rx_half = max(column(wave, "vrx")) / 2
+
+    req_in = column(wave, "reqin")
+    req_rises = edges(time, req_in, tx_half)
+    req_falls = edges(time, req_in, tx_half, rising=False)
+    data_in = column(wave, "din")
+    data_in_edges = edges(time, data_in, tx_half) + edges(time, data_in, tx_half, rising=False)
+
+    data_out = column(wave, "dq")
+    received = [int(value_at(time, data_out, when) > rx_half) for when in edges(time, column(wave, "done"), rx_half)]
+    errors = sum(1 for k, symbol in enumerate(symbols) if k >= len(received) or received[k] != symbol)
+    errors += max(0, len(received) - len(symbols))
+
+    req_out_rises = edges(time, column(wave, "rq"), rx_half)
+    data_out_rises = edges(time, data_out, rx_half)
+
+    worst = {}
+    complete = len(req_rises) >= len(symbols)
+    window_start = time[0]
+    for index, rise in enumerate(req_rises[:len(symbols)]):
+        changes = [t for t in data_in_edges if window_start <= t <= rise]
+        present = min(changes) if changes else rise - T_SU_NS * 1e-9
+        window_end = req_falls[index] if index < len(req_falls) else time[-1]
+        arrivals = [t for t in req_out_rises if rise < t <= window_end][:1]
+        if symbols[index]:
+            arrivals += [t for t in data_out_rises if present < t <= window_end][:1]
+        if len(arrivals) < 1 + symbols[index]:
+            complete = False
+        elif index == 0:
+            worst["lat_first_ns"] = max(arrivals) - present
+        else:
+            name = f"lat_{symbols[index - 1]}{symbols[index]}_ns"
+            worst[name] = max(worst.get(name, 0.0), max(arrivals) - present)
+        window_start = window_end
+
+    figures = {"errors": errors}
+    if complete and errors == 0:
+        for name, value in sorted(worst.items()):
+            figures[name] = value * 1e9
+        pairs = [figures[f"lat_{pair}_ns"] for pair in PAIRS if f"lat_{pair}_ns" in figures]
+        if len(pairs) == len(PAIRS):
+            figures["latency_ns"] = max(pairs)
+    return figures
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "bit.txt")
+    try:
+        figures = measure(read_wave(wave_path))
+    except (MeasureError, OSError) as error:
+        print(f"bitmeas: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
