@@ -4,7 +4,7 @@
 import os
 import sys
 
-from linkmeas import T_SU_NS, MeasureError, column, edges, read_wave, value_at
+from linkmeas import T_SU_NS, column, edges, print_figures, read_wave, value_at
 
 # the sequence that tb/bit_islands.sv sends after its settled idle
 SYMBOLS = (0, 0, 1, 1, 0, 1)
@@ -62,14 +62,7 @@ def measure(wave, symbols=SYMBOLS):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "bit.txt")
-    try:
-        figures = measure(read_wave(wave_path))
-    except (MeasureError, OSError) as error:
-        print(f"bitmeas: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("bitmeas", lambda: measure(read_wave(wave_path)))
 
 
 if __name__ == "__main__":

@@ -163,18 +163,22 @@ def measure(wave, words):
     return figures
 
 
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "link.txt")
-    words_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "words.txt")
+def print_figures(tag, compute):
     try:
-        figures = measure(read_wave(wave_path), read_words(words_path))
+        figures = compute()
     except (MeasureError, OSError) as error:
-        print(f"linkmeas: {error}", file=sys.stderr)
+        print(f"{tag}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "link.txt")
+    words_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "words.txt")
+    return print_figures("linkmeas", lambda: measure(read_wave(wave_path), read_words(words_path)))
 
 
 if __name__ == "__main__":
