@@ -4,7 +4,7 @@
 import os
 import sys
 
-from linkmeas import T_SU_NS, column, edges, print_figures, read_wave, value_at
+from linkmeas import capture_errors, column, edges, handshakes, print_figures, read_wave, value_at
 
 # the sequence that tb/bit_islands.sv sends after its settled idle
 SYMBOLS = (0, 0, 1, 1, 0, 1)
@@ -24,19 +24,15 @@ def measure(wave, symbols=SYMBOLS):
 
     data_out = column(wave, "dq")
     received = [int(value_at(time, data_out, when) > rx_half) for when in edges(time, column(wave, "done"), rx_half)]
-    errors = sum(1 for k, symbol in enumerate(symbols) if k >= len(received) or received[k] != symbol)
-    errors += max(0, len(received) - len(symbols))
+    errors = capture_errors(received, symbols)
 
     req_out_rises = edges(time, column(wave, "rq"), rx_half)
     data_out_rises = edges(time, data_out, rx_half)
 
     worst = {}
     complete = len(req_rises) >= len(symbols)
-    window_start = time[0]
-    for index, rise in enumerate(req_rises[:len(symbols)]):
-        changes = [t for t in data_in_edges if window_start <= t <= rise]
-        present = min(changes) if changes else rise - T_SU_NS * 1e-9
-        window_end = req_falls[index] if index < len(req_falls) else time[-1]
+    windows = handshakes(time, req_rises, req_falls, data_in_edges, len(symbols))
+    for index, (present, rise, window_end) in enumerate(windows):
         arrivals = [t for t in req_out_rises if rise < t <= window_end][:1]
         if symbols[index]:
             arrivals += [t for t in data_out_rises if present < t <= window_end][:1]
@@ -47,7 +43,6 @@ def measure(wave, symbols=SYMBOLS):
         else:
             name = f"lat_{symbols[index - 1]}{symbols[index]}_ns"
             worst[name] = max(worst.get(name, 0.0), max(arrivals) - present)
-        window_start = window_end
 
     figures = {"errors": errors}
     if complete and errors == 0:

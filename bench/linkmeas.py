@@ -101,6 +101,29 @@ def value_at(time, values, when):
     return values[-1]
 
 
+def capture_errors(received, sent):
+    """Values lost or captured wrong, and captures beyond the last one sent."""
+    errors = sum(1 for k, value in enumerate(sent) if k >= len(received) or received[k] != value)
+    return errors + max(0, len(received) - len(sent))
+
+
+def handshakes(time, req_rises, req_falls, data_in_edges, count):
+    """Presentation, request rise and window end of each of the first count handshakes.
+
+    A word is presented at its first data_in change after the previous request fell, or t_su
+    before its request when no data bit changes. Its window ends when its own request falls.
+    """
+    found = []
+    window_start = time[0]
+    for index, rise in enumerate(req_rises[:count]):
+        changes = [t for t in data_in_edges if window_start <= t <= rise]
+        present = min(changes) if changes else rise - T_SU_NS * 1e-9
+        window_end = req_falls[index] if index < len(req_falls) else time[-1]
+        found.append((present, rise, window_end))
+        window_start = window_end
+    return found
+
+
 def measure(wave, words):
     time = column(wave, "time")
     vdd = max(column(wave, "vdd"))
@@ -124,19 +147,14 @@ def measure(wave, words):
             if value_at(time, column(wave, f"dq{bit}"), when) > rx_half:
                 word |= 1 << bit
         received.append(word)
-    errors = sum(1 for k in range(16) if k >= len(received) or received[k] != words[k])
-    errors += max(0, len(received) - 16)
+    errors = capture_errors(received, words)
 
     req_out_rises = {bit: edges(time, column(wave, f"rq{bit}"), rx_half) for bit in range(BITS)}
     data_out_rises = {bit: edges(time, column(wave, f"dq{bit}"), rx_half) for bit in range(BITS)}
 
     latency = 0.0
     complete = True
-    window_start = time[0]
-    for index, rise in enumerate(req_rises[:16]):
-        changes = [t for t in data_in_edges if window_start <= t <= rise]
-        present = min(changes) if changes else rise - T_SU_NS * 1e-9
-        window_end = req_falls[index] if index < len(req_falls) else time[-1]
+    for present, rise, window_end in handshakes(time, req_rises, req_falls, data_in_edges, 16):
         arrivals = []
         for bit in SLOW_BITS:
             req_arrival = [t for t in req_out_rises[bit] if rise < t <= window_end]
@@ -147,7 +165,6 @@ def measure(wave, words):
             arrivals += [t for t in data_out_rises[bit] if present < t <= window_end][:1]
         if arrivals:
             latency = max(latency, max(arrivals) - present)
-        window_start = window_end
 
     glitches = 0
     for bit in range(BITS):

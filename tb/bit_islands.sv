@@ -20,15 +20,16 @@ module bit_islands (
 
     initial out = 4'b0;
 
-    // island a: four-phase sender at the shortest turnaround
+    // island a: four-phase sender with the link's own turnaround
     initial begin
         #(T_START);
         for (index = 0; index < SYMBOLS; index = index + 1) begin
             out[1] = SEQUENCE[SYMBOLS - 1 - index];
             #(T_SETUP) out[2] = 1'b1;
             wait (ack === 1'b1);
-            out[2] = 1'b0;
+            #(T_REACT) out[2] = 1'b0;
             wait (ack === 1'b0);
+            #(T_REACT);
         end
 
         // the bench stops the analog run here, so a stray capture must show by then

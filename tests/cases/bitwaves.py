@@ -1,6 +1,6 @@
 """Synthetic one-bit waveforms with known answers for the one-bit measurement tests."""
 
-from linkwaves import Trace
+from linkwaves import Trace, render
 
 SYMBOLS = (0, 0, 1, 1, 0, 1)
 NAMES = ["time", "vdd", "vrx", "reqin", "din", "rq", "dq", "done"]
@@ -34,9 +34,4 @@ def bit_wave(latency=None, data_late=None, wrong=(), lost=(), extra=(), stop=len
         traces["dq"].set(back + 1.0e-9, False)
         traces["done"].set(back + 1.3e-9, False)
     end = start + len(SYMBOLS) * period + 10e-9
-    times = sorted({t for trace in traces.values() for t, _ in trace.points} | {end})
-    rows = [" ".join(NAMES)]
-    for when in times:
-        values = [when, vdd, vrx] + [traces[name].at(when) for name in NAMES[3:]]
-        rows.append(" ".join(f"{v:.6e}" for v in values))
-    return "\n".join(rows) + "\n"
+    return render(traces, NAMES, vdd, vrx, end)

@@ -28,6 +28,16 @@ class Trace:
         return points[-1][1]
 
 
+def render(traces, names, vdd, vrx, end):
+    """wrdata text: time, the two supplies, then each trace named after them."""
+    times = sorted({t for trace in traces.values() for t, _ in trace.points} | {end})
+    rows = [" ".join(names)]
+    for when in times:
+        values = [when, vdd, vrx] + [traces[name].at(when) for name in names[3:]]
+        rows.append(" ".join(f"{v:.6e}" for v in values))
+    return "\n".join(rows) + "\n"
+
+
 def link_wave(latency=None, data_late=None, wrong=None, lost=(), extra=(), stop=16,
               vdd=1.2, vrx=1.2, period=8e-9, setup=0.3e-9):
     """latency[k]: presentation to req_out of bits 2 and 3 in s; data_late[k]: data_out delay instead."""
@@ -62,9 +72,4 @@ def link_wave(latency=None, data_late=None, wrong=None, lost=(), extra=(), stop=
             traces[f"dq{bit}"].set(back + 1.0e-9, False)
         traces["done"].set(back + 1.3e-9, False)
     end = start + 16 * period + 2e-9
-    times = sorted({t for trace in traces.values() for t, _ in trace.points} | {end})
-    rows = [" ".join(NAMES)]
-    for when in times:
-        values = [when, vdd, vrx] + [traces[name].at(when) for name in NAMES[3:]]
-        rows.append(" ".join(f"{v:.6e}" for v in values))
-    return "\n".join(rows) + "\n"
+    return render(traces, NAMES, vdd, vrx, end)
