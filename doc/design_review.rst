@@ -91,8 +91,8 @@ been run in the project so far.
      - The locked rows imply 24 link runs, and the 4 CPU-minute cap per run was not measured.
      - loses margin (CI time)
      - The model's reference is a one-bit bench, and one slow-range link run is timed at slow_cold.
-     - A slow-range link run at slow_cold took 1.6 CPU minutes, recorded in the README, and sets
-       the link bench's ``minutes``. The 24 link runs of ``signoff run`` took 42 CPU minutes with
+     - A slow-range link run took 1.6 CPU minutes at slow_cold and 2.0 at slow_hot, the slowest
+       corner, recorded in the README, and sets the link bench's ``minutes``. The 24 link runs of ``signoff run`` took 42 CPU minutes with
        the rest, 5.4 minutes on 8 cores. .ci/run prints its wall time. Done.
    * - S1
      - A zero word at slow_hot: comparator node A idles near 0 V and its inverter trips near 0.5 V,

@@ -25,8 +25,8 @@ Link runs went on long after the sixteenth word
    The link deck ran to a fixed stop time taken for the slowest corner, so a slow-range run at tt
    spent two thirds of its CPU time after the last word. Island A now raises a finished output
    10 ns after its last handshake, and the deck stops the transient there with ``stop when``.
-   The stop time is kept only as a cap for a hung link. A slow-range run at slow_cold takes
-   1.6 CPU minutes.
+   The stop time is kept only as a cap for a hung link. A slow-range run takes 2.0 CPU minutes
+   at slow_hot.
 
 Time reversal between ngspice and the islands
    d_cosim cannot take back a time step. With a 10 ps d_cosim delay, reltol 1e-4 and 20 ps steps,

@@ -64,8 +64,8 @@ In the slow range the thresholds sit high, because tl_bias puts 6.69 uA on the b
 of 6 uA and each tl_rxbias leg carries 1.23 times its diode's current (doc/failures.rst). The
 encoder's idle current is 8.8% high from the same bias chain.
 
-A slow-range link run at slow_cold, the longest of the link runs, took 1.6 CPU minutes (96 s of
-ngspice alone), so the link bench allows 6 minutes a run. The whole `signoff run` took 5.4 minutes
+A slow-range link run, the longest of the link runs, took 2.0 CPU minutes at slow_hot and 1.6 at
+slow_cold (ngspice alone on one core), so the link bench allows 6 minutes a run. The whole `signoff run` took 5.4 minutes
 on 8 cores and 42 CPU minutes in all, most of it the 24 link runs, and .ci/run on a clean clone
 took 404 s on 8 cores. .ci/run prints its own wall time.
 
