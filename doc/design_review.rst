@@ -29,7 +29,7 @@ been run in the project so far.
      - blocks latency_slow
      - Copies A and B of equal units, source A of 0.5I.
      - tl_dmir uses equal units. Bit bench in the slow range at slow_hot, run in ``signoff run``:
-       the zero after a settled idle takes 17.84 ns, the worst pair (a one after a zero) 24.53 ns.
+       the zero after a settled idle takes 17.84 ns, the worst pair (a one after a zero) 24.52 ns.
        Open, latency_slow is pending.
    * - R3
      - Latency counted from req_in hides the data set-up time.

@@ -48,8 +48,8 @@ The model, logic and flow rows are not built and are listed in signoff/pending.
 |---|---|---|---|---|
 | link handshake cycle | 18.1 ns | 34.2 ns | tt | signoff run |
 | link latency, split supplies, worst | 13.66 ns | 26.62 ns | slow_hot, vdd 1.08 V, vrx 1.32 V | signoff run |
-| one-bit latency, zero after zero, one after zero, zero after one, one after one | 5.64, 10.27, 7.97, 5.16 ns | 9.56, 21.85, 17.72, 7.67 ns | tt | signoff run, bit bench |
-| the same | 7.79, 12.75, 10.29, 7.55 ns | 13.66, 24.53, 21.96, 10.50 ns | slow_hot | signoff run, bit bench |
+| one-bit latency, zero after zero, one after zero, zero after one, one after one | 5.65, 10.26, 7.96, 5.17 ns | 9.60, 21.84, 17.71, 7.69 ns | tt | signoff run, bit bench |
+| the same | 7.81, 12.75, 10.28, 7.57 ns | 13.68, 24.52, 21.95, 10.52 ns | slow_hot | signoff run, bit bench |
 | one-bit latency, zero after a settled idle | 6.67 ns, 8.92 ns at slow_hot | 13.67 ns, 17.84 ns at slow_hot | tt, slow_hot | signoff run, bit bench |
 | trip points, low and high | 48.9% and 151.6% of I | 54.6% and 166.9% of I | tt | signoff sim, trip, no mismatch |
 | trip points | 44.3% and 136.9% of I | 49.6% and 152.1% of I | slow_cold | signoff sim, trip, no mismatch |
@@ -67,7 +67,7 @@ encoder's idle current is 8.8% high from the same bias chain.
 A slow-range link run, the longest of the link runs, took 2.0 CPU minutes at slow_hot and 1.6 at
 slow_cold (ngspice alone on one core), so the link bench allows 6 minutes a run. The whole `signoff run` took 5.4 minutes
 on 8 cores and 42 CPU minutes in all, most of it the 24 link runs, and .ci/run on a clean clone
-took 404 s on 8 cores. .ci/run prints its own wall time.
+took 403 s on 8 cores. .ci/run prints its own wall time.
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
