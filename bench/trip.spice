@@ -21,19 +21,19 @@ xbs range_slow slowsrc vdd vss sg13g2_buf_2
 xbias iref range_fast range_slow vbp wbias vdd vss tl_bias
 xline wbias wline vss tl_route len=5
 vline wline wrx 0
-xrxb wrx ref0 ref1 ref2 ref3 vrx vss tl_rxbias
+xrxb wrx ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss tl_rxbias
 
 * decoder under test
 vref ref ref0 0
-xdec w ref req_out data_out vrx vss tl_dec
+xdec w ref vcn vcp vcla vclb req_out data_out vrx vss tl_dec
 
 * other three decoders, wires idle at I
 iw1 vss w1 {inom}
 iw2 vss w2 {inom}
 iw3 vss w3 {inom}
-xdec1 w1 ref1 req_out1 data_out1 vrx vss tl_dec
-xdec2 w2 ref2 req_out2 data_out2 vrx vss tl_dec
-xdec3 w3 ref3 req_out3 data_out3 vrx vss tl_dec
+xdec1 w1 ref1 vcn vcp vcla vclb req_out1 data_out1 vrx vss tl_dec
+xdec2 w2 ref2 vcn vcp vcla vclb req_out2 data_out2 vrx vss tl_dec
+xdec3 w3 ref3 vcn vcp vcla vclb req_out3 data_out3 vrx vss tl_dec
 
 * wire current in units of I, set by vsweep
 vsweep x 0 dc 0

@@ -1,4 +1,4 @@
-.subckt tl_dec w ref req_out data_out vrx vss
-xmir w ref a b vrx vss tl_dmir
-xrest a b req_out data_out vrx vss tl_drest
+.subckt tl_dec w ref vcn vcp vcla vclb req_out data_out vrx vss
+xmir w ref ca cb pa pb vrx vss tl_dmir
+xrest ca cb pa pb vcn vcp vcla vclb req_out data_out vrx vss tl_drest
 .ends

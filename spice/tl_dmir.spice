@@ -1,48 +1,52 @@
-.subckt tl_dmir w ref a b vrx vss
-* nmos unit 8u/1u, four per side: gm/id near 20 at 12 ua and 16 at 40 ua, about 2 % pair error
-* copies use two fingers round a shared drain to keep nodes a and b small
+.subckt tl_dmir w ref ca cb pa pb vrx vss
+* nmos unit 26u/0.5u in four fingers, four per side: 52 um2 a side holds the input pair near
+* 2.1 % at 12 ua and 27 c, the largest share of the 1.5i trip sigma, and the short length keeps
+* gm/id near 20 at 40 to 80 ua for the input node's time constant
+* the copies' drains sit below the cascodes in tl_drest, off the comparator nodes
 
 * input diode
-xin1 w w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xin2 w w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xin3 w w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xin4 w w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
+xin1 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xin2 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xin3 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xin4 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
 
 * copy a
-xca1 a w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xca2 a w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xca3 a w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xca4 a w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
+xca1 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xca2 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xca3 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xca4 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
 
 * copy b
-xcb1 b w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xcb2 b w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xcb3 b w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xcb4 b w vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
+xcb1 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xcb2 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xcb3 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xcb4 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
 
 * nmos dummies
-xnd1 vss vss vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
-xnd2 vss vss vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=16.68u
+xnd1 vss vss vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xnd2 vss vss vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
 
-* pmos reference diode, one unit at 0.5i
-* unit 40u/1u keeps the diode overdrive near 0.12 v at 6 ua for headroom at vrx 1.08 v
-xpr ref ref vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
+* pmos unit 16u/4u at 0.25i: gm/id near 15 at 3 ua, and 64 um2 units hold source b against
+* the reference diode near 0.35 %; the low vsg leaves the sources 0.2 v of drain at vrx 1.08 v
 
-* threshold source a, one unit
-xpa a ref vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
+* reference diode, two units at 0.5i
+xpr1 ref ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpr2 ref ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
-* threshold source b, three units
-xpb1 b ref vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
-xpb2 b ref vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
-xpb3 b ref vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
+* threshold source a, two units
+xpa1 pa ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpa2 pa ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+
+* threshold source b, six units
+xpb1 pb ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpb2 pb ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpb3 pb ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpb4 pb ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpb5 pb ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpb6 pb ref vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
 * pmos dummies
-xpd1 vrx vrx vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
-xpd2 vrx vrx vrx vrx sg13_lv_pmos w=40u l=1u ng=4 ad=6.8p as=8.5p pd=44u ps=54u
+xpd1 vrx vrx vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpd2 vrx vrx vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
-* wiring estimate
-cw w vss 10f
-cref ref vss 5f
-ca a vss 2f
-cb b vss 2f
 .ends

@@ -1,42 +1,41 @@
-.subckt tl_drest a b req_out data_out vrx vss
+.subckt tl_drest ca cb pa pb vcn vcp vcla vclb req_out data_out vrx vss
 
-* restoring inverters on the comparator nodes
-* first stage on a skewed to a threshold near 0.45 v, where the nmos copies see nearly
-* the diode's drain voltage and the mirror error from drain-induced lowering is small
-xna1 an a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpa1 an a vrx vrx sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xna2 ap an vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
-xpa2 ap an vrx vrx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
-xnb1 bn b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpb1 bn b vrx vrx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
-xnb2 bp bn vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
-xpb2 bp bn vrx vrx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
+* cascodes; the mirror drains sit below them, so each comparator node carries only small devices
+xcna a vcn ca vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcnb b vcn cb vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+xcpa a vcp pa vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcpb b vcp pb vrx sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
 
-* data out, not b
-xnd data_out bp vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.64u ps=3.64u
-xpd data_out bp vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+* clamps, followers that hold each node near its inverter's threshold at idle
+* a clamp turns off as its node departs, so it never slows a symbol edge
+xkla vrx vcla a vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xklb vss vclb b vrx sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
-* xnor as aoi22 of (a, not b) and (not a, b)
-xnx1 x ap n1 vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.64u ps=3.64u
-xnx2 n1 bn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.64u ps=3.64u
-xnx3 x an n2 vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.64u ps=3.64u
-xnx4 n2 bp vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.64u ps=3.64u
-xpx1 p1 ap vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
-xpx2 p1 bn vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
-xpx3 x an p1 vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
-xpx4 x bp p1 vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+* restoring inverters, a skewed to about 0.65 v and b to about 0.55 v at tt, each about 0.2 v
+* from its clamp level; inverter b drives data out itself, so data leads req by two stages
+xna1 an a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xpa1 an a vrx vrx sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xnb1 data_out b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb1 data_out b vrx vrx sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnb2 bp data_out vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
+xpb2 bp data_out vrx vrx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
 
-* req out buffer, two stages so that req trails data
-xnr1 xn x vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
-xpr1 xn x vrx vrx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
-xnr2 req_out xn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.5p as=0.5p pd=3.64u ps=3.64u
-xpr2 req_out xn vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+* req out = nand(not a, b), low only at idle; a high with b low never occurs, so this is the xnor
+xnr1 req_out an nr vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.5p as=1p pd=3.64u ps=7.28u
+xnr2 nr bp vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.5p as=1p pd=3.64u ps=7.28u
+xpr1 req_out an vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+xpr2 req_out bp vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+
+* decoupling of the shared bias gates, 4u/4u mos capacitors near 0.2 pf each
+xdcn vss vcn vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdcla vss vcla vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdcp vrx vcp vrx vrx sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdclb vrx vclb vrx vrx sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wiring estimate
+ca a vss 3f
+cb b vss 3f
 can an vss 1f
-cap ap vss 1f
-cbn bn vss 1f
 cbp bp vss 1f
-cx x vss 1f
-cxn xn vss 1f
+cnr nr vss 1f
 .ends

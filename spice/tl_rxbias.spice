@@ -1,41 +1,83 @@
-.subckt tl_rxbias wbias ref0 ref1 ref2 ref3 vrx vss
-* unit nmos 7u/4.5u; four in parallel give w/l 6.2, so gm/id stays near 12 at 20 ua
-* and the 123 um2 per side holds the leg-to-diode error near 0.6 %
+.subckt tl_rxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss
+* nmos unit 8u/9u: 288 um2 a side holds each leg against the diode near 0.55 % at gm/id 17 (6 ua)
+* the legs are cascoded so that their drains sit at the diode's voltage, see the leg cascode gate
 
-* diode on the bias line
-xd1 wbias wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xd2 wbias wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xd3 wbias wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xd4 wbias wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* diode on the bias line, four units at 0.5i
+xd1 wbias wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xd2 wbias wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xd3 wbias wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xd4 wbias wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* leg 0
-xl01 ref0 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl02 ref0 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl03 ref0 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl04 ref0 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* leg 0, 0.5i into its decoder's reference diode
+xl01 s0 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl02 s0 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl03 s0 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl04 s0 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xc0 ref0 vcl s0 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
-* leg 1
-xl11 ref1 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl12 ref1 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl13 ref1 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl14 ref1 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* leg 1, 0.5i into its decoder's reference diode
+xl11 s1 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl12 s1 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl13 s1 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl14 s1 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xc1 ref1 vcl s1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
-* leg 2
-xl21 ref2 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl22 ref2 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl23 ref2 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl24 ref2 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* leg 2, 0.5i into its decoder's reference diode
+xl21 s2 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl22 s2 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl23 s2 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl24 s2 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xc2 ref2 vcl s2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
-* leg 3
-xl31 ref3 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl32 ref3 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl33 ref3 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xl34 ref3 wbias vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* leg 3, 0.5i into its decoder's reference diode
+xl31 s3 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl32 s3 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl33 s3 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xl34 s3 wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xc3 ref3 vcl s3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+
+* leg cascode gate: replicas of one cascode and one unit at an eighth of i hold the legs'
+* drains at the diode's voltage; the kit's long devices still gain about 6 % from 0.3 v of drain
+* at 6 ua, and at vrx 1.08 v the cascodes fall into triode without starving the legs
+xpmc vcl pm vrx vrx sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xgcl vcl vcl cl vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xgcu2 cl cl vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* bias legs of 0.25i each
+xlm1 pm wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xlm2 pm wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xlp1 vcp wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xlp2 vcp wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* pmos mirror sourcing the nmos-side stacks
+xpm pm pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpmn vcn pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpma vcla pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+
+* copy cascode gate: replicas of one cascode and one input unit at a quarter of i, so at idle
+* the copies' drains sit at the input diode's own voltage and their ratio carries no drain error
+xgcn vcn vcn cn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgcu cn cn vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+
+* source cascode gate
+xgcp vcp vcp vrx vrx sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* clamp a gate: clamp replica at half density over the node a level diode
+xgka vcla vcla la vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xgla la la vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* clamp b gate: node b idles at the threshold of a replica of inverter b with a weak nmos, which
+* follows inverter b's own threshold over process, supply and temperature about 0.2 v above it;
+* the pmos replica at a quarter of the clamp's density sets the gate
+xgbn nb nb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xgbp nb nb vrx vrx sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xgkb nb vclb vclb vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlb1 vclb wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * end dummies
-xdm1 vss vss vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xdm2 vss vss vss vss sg13_lv_nmos w=7u l=4.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+xdm1 vss vss vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xdm2 vss vss vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * wiring estimate
-cwb wbias vss 20f
+cwb wbias vss 30f
 .ends
