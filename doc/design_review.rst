@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation against the kit's data. Each finding
-below changed the plan, and each has the test or run that covers it. The state column gives what has
-been run in the project so far.
+The plan was reviewed before design work by hand calculation against the kit's data, and again after
+the first transistor-level cut had run (R13 to R21, and S1 from a second reading of the budgets). Each
+finding below changed the plan, and each has the test or run that covers it. The state column gives
+what has been run in the project so far. Figures marked extracted use the drawn tl_dmir array with
+every other cell as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -19,18 +21,16 @@ been run in the project so far.
        input node, and comparator A is driven by the small current past 0.5I. First sizes gave 6.5 to
        7.7 ns against 6 ns.
      - blocks latency_fast
-     - Latency budget rebuilt from the node equations, comparator nodes under 15 fF, make-before-break
-       only towards a one.
-     - bit bench at slow_hot in both ranges, then link latency_ns. Run in ``signoff run``: the
-       zero after a settled idle takes 8.92 ns in the fast range at slow_hot, and the worst link
-       word 12.93 ns. Open, latency_fast is pending.
+     - Latency budget rebuilt from the node equations, comparator nodes behind cascodes and clamps,
+       make-before-break only towards a one.
+     - bit bench at slow_hot in both ranges, then link latency_ns, in ``signoff run``. A zero after
+       a one is now the worst pair, 7.28 ns at slow_hot in the bit bench and 7.27 ns in the link (extracted array). Open, latency_fast is pending after three attempts.
    * - R2
      - A scaled-down copy A slows the slow-range zero word to 21.6 to 26.6 ns.
      - blocks latency_slow
      - Copies A and B of equal units, source A of 0.5I.
-     - tl_dmir uses equal units. Bit bench in the slow range at slow_hot, run in ``signoff run``:
-       the zero after a settled idle takes 17.84 ns, the worst pair (a one after a zero) 24.52 ns.
-       Open, latency_slow is pending.
+     - tl_dmir uses four equal units per copy. Bit bench in the slow range at slow_hot: the zero after a settled idle takes 16.95 ns and the worst pair (a zero after a one) 17.67 ns, and the link's worst word 17.61 ns.
+       latency_slow is met. Done.
    * - R3
      - Latency counted from req_in hides the data set-up time.
      - loses margin
@@ -52,9 +52,10 @@ been run in the project so far.
    * - R6
      - A range change between words makes every decoder show a valid symbol for up to 35 ns.
      - blocks words
-     - tl_bias ramps the current, range pins one-hot from reset, island B released t_settle after
-       the bias.
-     - rangeswitch bench at every corner. Not built, listed in signoff/pending.
+     - tl_bias lags the wire path as much as the threshold path, range pins one-hot from reset,
+       island B released t_settle (500 ns) after the bias.
+     - bench/rangeswitch.spice at every corner in ``signoff run``, row rangeswitch_words: 0 errors at every corner; the wire-to-threshold ratio stays within 0.84 to 1.16 at slow_hot and reaches 0.74 and 1.31 at slow_cold.
+       Done.
    * - R7
      - rx_ack tied to done, or raised before capture, loses a one as a zero in a clocked island B.
      - blocks words
@@ -64,45 +65,127 @@ been run in the project so far.
    * - R8
      - The full-swing acknowledge route beside a bit or the bias line couples 0.25 to 0.45 pF.
      - blocks words on silicon
-     - Shielded metal3 bus, grounded shield between every two signals.
-     - Extraction of a drawn bus segment and a coupling deck. Not built.
+     - Shielded metal3 bus, grounded shield between every two signals. The shields are 0.40 um
+       wide, not 0.20 um, see R8a.
+     - bench/coupling.spice toggles wack beside an idle 5 mm bit with the residual coupling of
+       bench/buscap.py, row bus_coupling: 0 false edges at every corner in both ranges, input node swing 2.4 to 5.1 mV. Done.
+   * - R8a
+     - Found while building R8: an idle slow-range input node sits in weak inversion, so about
+       14 mV on it moves the wire current past 1.5I. With 0.20 um shields the residual coupling of
+       8.32 fF/mm moved the node by 17 to 20 mV, and the idle bit showed a false one on 4 to 32
+       aggressor edges at tt and fast_cold.
+     - blocks words on silicon
+     - Shields 0.40 um wide, residual 2.28 fF/mm by the same estimate, node swing 3 to 5 mV. The
+       screening factor is an estimate meant to err high, not an extraction.
+     - bench/coupling.spice, row bus_coupling, 0 false edges at every corner. Done, not reviewed.
    * - R9
      - 180 fF/mm was a fit for minimum-width routed metal3, and neighbours at minimum space give
        230 to 260 fF/mm.
      - loses margin
-     - Three times minimum space to the shields, about 160 fF/mm in bench/route.spice.
-     - Extracted fF/mm of a drawn segment. Not built.
+     - Three times minimum space to the shields. The route model carries the kit's own figure.
+     - bench/buscap.py computes 262.7 fF/mm to the planes and shields from the kit's metal3
+       extraction rules (Magic gives 261.9 fF/mm on a drawn 100 um segment), so a 5 mm route is
+       1.31 pF at tt and 1.51 pF at slow_hot, not the planned 0.80 and 0.92 pF. Done, and the larger
+       figure costs latency (R13).
    * - R10
      - The on steering switch sits at its own Vsg above its grounded gate, and the wbias source has
        almost no headroom at 1.08 V.
      - loses margin
      - Switch length at least 0.5 um, leg drain budgeted from ground, rx diode at gm/Id of 12 or
        more.
-     - trip bench at slow_cold with vdd 1.08 V and vrx 1.32 V, fast range, run by hand: 45.0% and
-       138.9% of I. The 2I level at that corner is not printed by any bench yet. Open.
+     - enc bench at every corner in ``signoff run`` prints the 2I level; crossing X1 (slow_cold at
+       1.32 V) gives 80.5 uA and 24.3 uA. The trip bench at slow_cold is not rerun at vdd 1.08 V with
+       vrx 1.32 V. Open.
    * - R11
      - In the fast range at vrx 1.08 V the reference diode and the tl_rxbias leg leave the leg in
        triode, so the thresholds fall to 0.41I and 1.23I.
      - loses margin
-     - Overdrives of the two add to at most 0.32 V in slow-range values, no cascode.
-     - trip bench at slow_cold, fast range, vrx 1.08 V, run by hand: 44.3% and 136.9% of I, so the
-       thresholds sag by 9% against tt. Open until the decoder reference stack is resized.
+     - Reference diode of 16u/4u units (low overdrive). The legs now carry cascodes after all,
+       because the kit's long devices still gain about 6% from 0.3 V of drain, and at vrx 1.08 V
+       the cascodes drop into triode without starving the legs.
+     - trip bench at every corner in both ranges, rows threshold_low_window and
+       threshold_high_window: 46.0 to 48.7% and 145.4 to 149.6% of I over the four corners and both ranges. Done.
    * - R12
      - The locked rows imply 24 link runs, and the 4 CPU-minute cap per run was not measured.
      - loses margin (CI time)
-     - The model's reference is a one-bit bench, and one slow-range link run is timed at slow_cold.
-     - A slow-range link run took 1.6 CPU minutes at slow_cold and 2.0 at slow_hot, the slowest
-       corner, recorded in the README, and sets the link bench's ``minutes``. The 24 link runs of ``signoff run`` took 42 CPU minutes with
-       the rest, 5.4 minutes on 8 cores. .ci/run prints its wall time. Done.
+     - The model's reference is a one-bit bench, and one link run per range is timed at slow_cold.
+     - A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and 2.5 at slow_hot, recorded in the README, and the link bench allows 6. The whole ``make test`` took 94.5 CPU minutes. .ci/run prints its wall time. Done.
+   * - R13
+     - Worst link word 10.6 ns at tt in the fast range. Comparator node B idled at 1.11 V and
+       slewed 100 fC at 0.5I, node A idled near 0 V.
+     - blocks latency_fast and latency_slow
+     - Cascodes under each comparator node, follower clamps from tl_rxbias holding each node about
+       0.2 V from its inverter's threshold, node B's clamp level set by a replica of inverter B.
+     - bit bench, every pair at the shortest turnaround, slow_hot, both ranges, and link
+       latency_ns at every corner: one-bit worst pair 7.28 ns (fast) and 17.67 ns (slow) at slow_hot; link 7.27 ns and 17.61 ns at slow_hot, 5.37 ns and 14.55 ns at tt. latency_slow met, latency_fast open.
+   * - R14
+     - d_cosim cannot take back a time step, and the split-supply runs met time reversals.
+     - blocks words and the supply rows
+     - 100 ps d_cosim delay, default reltol with gear, 100 ps step cap.
+     - All 24 link runs, 8 bit runs and 4 rangeswitch runs of ``signoff run`` finish with no time
+       reversal. Done.
+   * - R15
+     - gm/Id of the input pair rises by about a third from 105 C to -20 C, so the 1.5I threshold's
+       sigma grows at slow_cold.
+     - blocks threshold_high_sigma, loses margin at -20 C
+     - Input pair grown to 52 um2 per side, every pair's share taken at its operating point.
+     - trip bench, 30 samples at tt in CI (1.39% and 3.19% of I with the extracted array); 30 samples at slow_cold outside CI:
+       1.57% and 3.64% of I, recorded in the README. Done.
+   * - R16
+     - A stand-in source on the bias line left tl_bias out of the sigma and the means.
+     - loses margin
+     - The trip bench carries the whole chain from iref through the 5 mm bias route.
+     - bench/trip.spice. Done.
+   * - R17
+     - The input pair was budgeted at slow_hot's gm/Id, not at the sigma run's 12 uA and 27 C.
+     - blocks threshold_high_sigma
+     - Every pair budgeted at the sigma run's operating point.
+     - Input pair 2.1%, tl_rxbias leg 0.55%, reference against source B 0.35%, tl_bias pairs
+       0.21 to 0.25% each, by the kit's mismatch data. Trip bench at tt: 1.39% and 3.19% of I with the extracted array. Done.
+   * - R18
+     - tl_bias's ratio errors count in full once the trip is read in % of the nominal I.
+     - blocks threshold_high_sigma
+     - tl_bias reference 600 um2 per side, the bias-line diode against the wbias source 300 um2,
+       every leg cascoded to the reference's drain voltage.
+     - Bias-line current sigma 0.33% in 30 samples at tt, bias line 6.03 uA against 6 uA.
+       rangeswitch bench retimed (t_settle 500 ns). Done.
+   * - R19
+     - Q_c left out the cascode's source node, and node A's cascode fell into triode at slow_hot.
+     - loses margin (latency_fast)
+     - Node A idles 0.13 to 0.29 V below its inverter's threshold with its cascode saturated, and
+       the copies' cascode gate comes from a replica of one cascode over one input unit.
+     - bit bench at slow_hot in both ranges, zero after each symbol: zero after zero 6.87 ns, after one 7.28 ns, after a settled idle 7.13 ns (fast range), 15.19, 17.67 and 16.95 ns (slow range). Open with latency_fast.
+   * - R20
+     - The CPU budget left out the rangeswitch deck.
+     - loses margin (CI time)
+     - The rangeswitch deck holds the bias chain and one 5 mm bit.
+     - A rangeswitch run takes 1.6 to 1.8 CPU minutes at slow_hot, ``minutes`` = 5. The 4 rangeswitch runs add about 7 CPU minutes. Done.
+   * - R21
+     - With clamps, source B delivers 1.5I in every state, so the comparators draw 2.5I to 3.5I.
+     - cosmetic
+     - Supply table corrected.
+     - link idd_ma at tt: 1.309 mA and 0.514 mA. Done.
    * - S1
      - A zero word at slow_hot: comparator node A idles near 0 V and its inverter trips near 0.5 V,
        so 15 fF needs about 7.5 fC rather than 4 fC. The recomputed fast-range total is about 6.2 ns.
-       Smaller input gates do not help, because the input pair's sigma grows by about 1.35 at -20 C.
+       Smaller input gates do not help, because the input pair's sigma grows at -20 C.
      - blocks latency_fast
-     - Hold comparator node A near its inverter's threshold at idle so that Q_c stays under 3 fC,
-       and size the input pair for sigma at -20 C, closing both budgets together before the array
-       is drawn.
-     - Bit bench at slow_hot in the fast range: the zero after a settled idle takes 8.92 ns, more
-       than the 6.2 ns of the hand calculation, so the case holds. Trip bench with 30 samples at
-       slow_cold, run by hand: 5.39% of I for the 1.5I threshold against 4.99% at tt. Open, listed
-       in signoff/pending under latency_fast and threshold_high_sigma.
+     - Node A clamped near its inverter's threshold, the input pair sized for sigma and the input
+       node's time constant together before the array was drawn.
+     - The zero after a settled idle takes 7.13 ns at slow_hot in the fast range (bit bench). The
+       case holds: with the kit's 262.7 fF/mm route the input node alone needs most of the 6 ns.
+       Open, listed under latency_fast.
+
+Changes found while building
+----------------------------
+
+These departures from the reviewed plan were made during design and have not had a review of their
+own. Each is covered by the run named in its row above.
+
+- The tl_rxbias legs and every tl_bias leg carry cascodes (R11, R18), because the kit's long devices
+  still change their current by about 6% over 0.3 V of drain in weak inversion.
+- The bus shields are 0.40 um wide (R8a).
+- tl_bias feeds the bias line from its own diode, steers its unselected legs into vdd instead of
+  switching them off, and lags the wire path instead of ramping the legs (R6).
+- req_out is a NAND of the restoring outputs in place of the AOI22 with two buffers, and data_out is
+  inverter B's output (R13).

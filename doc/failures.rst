@@ -36,22 +36,65 @@ Time reversal between ngspice and the islands
    ``signoff run`` (four corners, two ranges, three supply pairs) finish with none. Each island
    output arrives 100 ps later, which lengthens the cycle by about 0.6 ns.
 
-Slow-range thresholds 37% above nominal
-   With the whole bias chain in the trip bench the trip points at tt in the slow range are 54.6%
-   and 166.9% of I. tl_bias puts 6.69 uA on the bias line in place of 6 uA, most likely from the
-   different drain voltages across its two mirror ratios, which are not yet measured device by
-   device. Each tl_rxbias leg then carries 1.23 times its diode's current, because the leg's
-   drain sits at 0.81 V and the diode's at 0.25 V, and the 4.5 um units still show that much
-   output conductance. The link
-   decodes every word with this offset, and the wire current follows the same bias line, but the
-   1.5I threshold's sigma grows with the offset. Not mended yet: both ratios are to be reset by
-   longer or cascoded units when tl_bias and tl_rxbias are grown for matching.
+Slow-range thresholds about 10% above nominal
+   With the whole bias chain in the trip bench the first cut's trip points at tt in the slow range
+   were 54.6% and 166.9% of I. tl_bias put 6.69 uA on the bias line in place of 6 uA, because its
+   slow leg's drain sat at 0.75 V against its reference diode's 0.32 V (+7.7%) and the wbias source's
+   at 0.27 V against its diode's 0.75 V (+3.4%). Each tl_rxbias leg carried up to 1.23 times its
+   diode's current for the same reason. The kit's long devices still change their current by about
+   6% over 0.3 V of drain in weak inversion, even at 20 um length. Every tl_bias leg and every
+   tl_rxbias leg now sits under a cascode that holds its drain at its reference's voltage, and the
+   bias line has a diode of its own. The bias line carries 6.03 uA and 20.06 uA at tt, and the trip
+   points sit at 46.0 to 48.7% and 145.4 to 149.6% of I at every corner in both ranges.
 
 Latency twice the limit in the first cut
-   The worst word is a one after a zero on a 5 mm bit, 10.5 ns at tt and 12.9 ns at slow_hot in
-   the fast range (limit 6 ns), 24.8 ns at slow_hot in the slow range (limit 20 ns). The one-bit
-   bench shows the same order of pairs at every corner. Comparator node B idles near the supply
-   and slews to its inverter's threshold with only the 0.5I surplus current into the large
-   threshold-source drains, and node A idles near ground against a threshold near 0.45 V. Not
-   mended yet: the comparator nodes are to go behind cascodes, with clamps holding each node near
-   its inverter's threshold at idle.
+   The worst word was a one after a zero on a 5 mm bit, 10.5 ns at tt and 12.9 ns at slow_hot in
+   the fast range, 24.8 ns at slow_hot in the slow range. Comparator node B idled near the supply
+   and slewed to its inverter's threshold with only the 0.5I surplus current into the large
+   threshold-source drains, and node A idled near ground. The comparator nodes now sit behind
+   cascodes with follower clamps that hold each node about 0.2 V from its inverter's threshold. The
+   worst link word is 7.27 ns at slow_hot in the fast range and 17.61 ns in the slow range.
+
+Copies in triode under their cascodes
+   The first cascode gate for the copies came from one diode at a quarter of the current, and it
+   left the copies' drains at 0.05 to 0.1 V in the slow range, so the trip points rose to 0.66I and
+   above 2I. The gate now comes from a replica of one cascode over one input unit, which holds the
+   copies' drains at the input diode's voltage at idle. The cascodes are 2 um wide on copy A and 8 um
+   on copy B, so that each copy's drain also follows the diode's near its own trip current.
+
+Restoring inverter B switched far below its clamp level
+   Inverter B was first skewed with a weak 0.3 um PMOS, and its output crossed half the supply only
+   when node B reached 0.24 V at slow_hot, 0.47 V below the clamp level. A one then took 8.4 ns in
+   the one-bit deck. A 2u/1u inverter switches near 0.5 V there.
+
+Node B's clamp level crossed inverter B's threshold
+   Node B's idle level first came from two NMOS diodes and a PMOS replica, which follow the NMOS
+   threshold, while inverter B's threshold rises with vrx. At fast_cold in the slow range node B
+   idled at inverter B's threshold and the 1.5I trip fell to 1.27I, and at ff and 105 C with 1.08 V
+   bit lost every symbol. Node B's level now comes from a replica of inverter B with a weak NMOS,
+   which sits 0.15 to 0.2 V above inverter B's threshold at every corner.
+
+False ones from the acknowledge route across a 0.20 um shield
+   With the residual coupling of 8.32 fF/mm across a 0.20 um shield, a toggling acknowledge route
+   moved the idle slow-range input node by 17 to 20 mV, and the idle bit showed a false one on 4 to
+   32 of 16 aggressor edges at tt and fast_cold. In weak inversion about 14 mV on the input node
+   moves the wire current past 1.5I. The shields are now 0.40 um wide, the estimate falls to 2.28
+   fF/mm and the node moves by 2.4 to 5.1 mV with no false edge at any corner.
+
+Coupling deck failed its operating point at slow_cold
+   The coupling deck first set reltol to 1e-4, and its operating point failed at slow_cold with
+   trouble at iref. It now uses gear with the default reltol, as the link deck does, and converges.
+
+Route capacitance larger than planned
+   The kit's metal3 extraction rules give 262.7 fF/mm for the shielded bus, not 160 fF/mm, so a
+   5 mm route is 1.51 pF at slow_hot. The input node's time constant grows with it, and a zero after
+   a one takes about 4 ns of its 7.27 ns at slow_hot in the input node alone. latency_fast stays
+   unmet and is listed in signoff/pending.
+
+Low trip point with fast transistors at 105 C in the slow range
+   At ff, 105 C and 1.08 V, a crossing run outside CI, the 0.5I trip falls to 39.1% of I (38.3%
+   with the slow route), below the 40% of threshold_low_window, while every symbol still decodes.
+   The input diode sits at 12 to 64 mV there, below four kT/q, so the copies, whose drains sit at
+   0.1 to 0.2 V, carry more current than the diode. Input units of 1 um length raise the trip to
+   44.3% but cost 0.8 ns of fast-range latency at slow_hot, so the case is listed in
+   signoff/pending and not mended.

@@ -19,55 +19,101 @@ island, and there is no trim.
  +------------------------+                       +-----------------------------+
 ```
 
+## Design
+
+Each decoder copies the wire current from an NMOS input diode into two equal copies. Copy A works
+against a 0.5I PMOS source and copy B against a 1.5I source, and both copies and sources sit behind
+cascodes, so each comparator node carries only small devices. A follower clamp holds each node about
+0.2 V from its restoring inverter's threshold at idle, so a symbol moves little charge, and the clamp
+turns off as the node departs. tl_rxbias derives every cascode and clamp gate from replicas (a cascode
+over an input unit for the copies, a replica of inverter B for node B's clamp) and cascodes its own
+legs, so the thresholds hold 46 to 49% and 145 to 150% of I at every corner in both ranges. req_out
+is a NAND of the two restoring outputs, low only at idle, and data_out is inverter B's own output, so
+it settles two stages before req_out.
+
+tl_bias cascodes every mirror leg to its reference's drain voltage and feeds the bias line from its
+own diode. At a range change the wire path is lagged as much as the threshold path, and island B
+leaves reset t_settle = 500 ns after the bias is up. Both range pins low give a third of the slow
+current, so a start from reset ramps like a range change.
+
+The six routes form a shielded metal3 bus: 0.40 um signals, 0.40 um grounded shields at 0.63 um. The
+kit's metal3 extraction rules give 262.7 fF/mm to the planes and shields and an estimated 2.28 fF/mm
+across a shield to the next signal (bench/buscap.py). The kit has no metal resistor model for
+ngspice, so bench/route.spice uses plain R and C elements.
+
+The mirror array of one decoder, tl_dmir, is drawn by layout/tl_dmir.py with the kit's PCells as
+common-centroid rows of unit devices with dummies at both ends (106.4 um x 20.5 um). doc/tl_dmir.png
+is made from the GDS by `make png`.
+
+![tl_dmir](doc/tl_dmir.png)
+
 ## Results
 
-Every figure below comes from the schematic, because no layout is drawn yet. "signoff run" is
-`make test` on this commit (`signoff run signoff/trilink.toml`, which writes spec/table.md under
-build/signoff/trilink), and "signoff sim" is a single bench run by hand with `signoff sim
-signoff/trilink.toml BENCH`.
+"signoff run" is `make test` on this commit. Every link, bit, trip, rangeswitch and coupling run uses
+the extracted tl_dmir array, and every other cell is simulated from its schematic, so signoff reports
+the rows as met or missed on the schematic. "by hand" is a single bench run with `signoff sim
+signoff/trilink.toml BENCH`, outside CI.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | words_typical | 0 words | 0 in both ranges | tt | signoff run |
 | words | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast | 6 ns | 12.93 ns, unmet (10.52 at tt, 11.88 slow_cold, 9.52 fast_cold) | slow_hot | signoff run |
-| latency_slow | 20 ns | 24.76 ns, unmet (22.23 at tt, 24.50 slow_cold, 21.08 fast_cold) | slow_hot | signoff run |
-| supply_fast | 2.4 mA | 1.060 mA | tt | signoff run |
-| supply_slow | 0.8 mA | 0.410 mA | tt | signoff run |
-| threshold_low_sigma | 4% of I | 2.19% of I (30 samples, slow range) | tt | signoff run |
-| threshold_high_sigma | 4% of I | 4.99% of I, unmet (30 samples, slow range) | tt | signoff run |
-| threshold stretch rows | 2.5% of I | 2.19% met, 4.99% unmet | tt | signoff run |
+| latency_fast | 6 ns | 7.27 ns, unmet (5.37 at tt, 5.89 slow_cold, 4.66 fast_cold) | slow_hot | signoff run |
+| latency_slow | 20 ns | 17.61 ns (14.55 at tt, 13.69 slow_cold, 12.97 fast_cold) | slow_hot | signoff run |
+| supply_fast | 2.4 mA | 1.309 mA | tt | signoff run |
+| supply_slow | 0.8 mA | 0.514 mA | tt | signoff run |
+| threshold_low_sigma | 4% of I | 1.39% of I (30 samples, slow range) | tt | signoff run |
+| threshold_high_sigma | 4% of I | 3.19% of I (30 samples, slow range) | tt | signoff run |
+| threshold stretch rows | 2.5% of I | 1.39% met, 3.19% unmet | tt | signoff run |
 | supplies_tx_low | 0 words | 0 in both ranges | every corner | signoff run |
 | supplies_tx_high | 0 words | 0 in both ranges | every corner | signoff run |
 | link_glitches (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
 | bit_symbols (own row) | 0 symbols | 0 in both ranges | every corner | signoff run |
+| rangeswitch_words (own row) | 0 symbols | 0 | every corner | signoff run |
+| bus_coupling (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
+| threshold_low_window (own row) | 40 to 60% of I | 46.0 to 48.7% | every corner, both ranges | signoff run |
+| threshold_high_window (own row) | 135 to 165% of I | 145.4 to 149.6% | every corner, both ranges | signoff run |
+| tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
 
-The model, logic and flow rows are not built and are listed in signoff/pending.
+latency_fast stays unmet after three recorded attempts, with its analysis in signoff/pending. The
+model, logic and flow rows are not built and are listed there too.
 
 | Figure | Fast range | Slow range | Corner | Run |
 |---|---|---|---|---|
-| link handshake cycle | 18.1 ns | 34.2 ns | tt | signoff run |
-| link latency, split supplies, worst | 13.66 ns | 26.62 ns | slow_hot, vdd 1.08 V, vrx 1.32 V | signoff run |
-| one-bit latency, zero after zero, one after zero, zero after one, one after one | 5.65, 10.26, 7.96, 5.17 ns | 9.60, 21.84, 17.71, 7.69 ns | tt | signoff run, bit bench |
-| the same | 7.81, 12.75, 10.28, 7.57 ns | 13.68, 24.52, 21.95, 10.52 ns | slow_hot | signoff run, bit bench |
-| one-bit latency, zero after a settled idle | 6.67 ns, 8.92 ns at slow_hot | 13.67 ns, 17.84 ns at slow_hot | tt, slow_hot | signoff run, bit bench |
-| trip points, low and high | 48.9% and 151.6% of I | 54.6% and 166.9% of I | tt | signoff sim, trip, no mismatch |
-| trip points | 44.3% and 136.9% of I | 49.6% and 152.1% of I | slow_cold | signoff sim, trip, no mismatch |
-| trip points, vdd 1.08 V, vrx 1.32 V | 45.0% and 138.9% of I | | slow_cold | signoff sim, trip, no mismatch |
-| trip means, low and high, 30 samples | | 55.0% and 167.3% of I | tt | signoff sim, trip |
-| trip sigma, low and high, 30 samples | | 2.39% and 5.39% of I | slow_cold | signoff sim, trip, outside CI |
-| bias line current at the receiver | 20.3 uA | 6.69 uA | tt | signoff sim, trip |
-| wire current, idle, zero and one | 39.4, 0.1 and 78.7 uA | 13.05, 0.1 and 26.1 uA | tt | signoff sim, enc |
-| handshake cycle, completion tree and acknowledge path alone | 3.19 ns, 16 handshakes | | tt | signoff sim, ctree |
+| link handshake cycle | 14.7 ns | 28.3 ns | tt | signoff run |
+| link latency, vdd 1.08 V and vrx 1.32 V | 7.23 ns | 19.12 ns | slow_hot | signoff run |
+| link latency, vdd 1.32 V and vrx 1.08 V | 7.20 ns | 17.57 ns | slow_hot | signoff run |
+| one-bit latency, zero after zero, one after zero, zero after one, one after one | 6.87, 5.46, 7.28, 5.05 ns | 15.19, 10.83, 17.67, 8.56 ns | slow_hot | signoff run, bit |
+| the same | 5.11, 3.89, 5.37, 3.63 ns | 12.85, 8.41, 14.60, 6.82 ns | tt | signoff run, bit |
+| one-bit latency, zero after a settled idle | 7.13 ns | 16.95 ns | slow_hot | signoff run, bit |
+| trip sigma, low and high, 30 samples | | 1.57% and 3.64% of I | slow_cold | by hand, trip |
+| trip means, low and high, 30 samples | | 46.2% and 146.3% of I | tt | signoff run, trip |
+| range switch, wire to threshold ratio | 0.84 to 1.03 (to fast) | 0.97 to 1.16 (to slow) | slow_hot | signoff run, rangeswitch |
+| the same | 0.74 to 1.01 | 0.98 to 1.31 | slow_cold | signoff run, rangeswitch |
+| idle bit's input node swing, wack toggling | 2.4 to 3.6 mV | 3.9 to 5.1 mV | every corner | signoff run, coupling |
 
-In the slow range the thresholds sit high, because tl_bias puts 6.69 uA on the bias line in place
-of 6 uA and each tl_rxbias leg carries 1.23 times its diode's current (doc/failures.rst). The
-encoder's idle current is 8.8% high from the same bias chain.
+The zero after a one is the worst pair at every corner. Its input node discharges through the input
+diode alone, and with 1.51 pF of route at slow_hot that takes about 4 ns of the 7.27 ns. The range
+switch keeps its ratio within 0.75 to 1.25 at slow_hot as planned, and leaves that band by a few
+percent at the cold corners, where every symbol still decodes.
 
-A slow-range link run, the longest of the link runs, took 2.0 CPU minutes at slow_hot and 1.6 at
-slow_cold (ngspice alone on one core), so the link bench allows 6 minutes a run. The whole `signoff run` took 5.4 minutes
-on 8 cores and 42 CPU minutes in all, most of it the 24 link runs, and .ci/run on a clean clone
-took 403 s on 8 cores. .ci/run prints its own wall time.
+The crossings of the specification's ranges were run once each outside CI with `signoff sim` on the
+enc, ctree, trip (no mismatch) and bit benches: slow_cold at 1.32 V, fast transistors at 105 C and
+1.08 V, the slow route with fast transistors at -20 C and at 105 C, and the fast route with slow_hot
+transistors. Every bit run decodes every symbol, and every trip point stays in its window except the
+0.5I trip in the slow range with fast transistors at 105 C (39.1% of I, 38.3% with the slow route),
+which is listed in signoff/pending with its cause. The kit's resistor and capacitor corners follow the
+transistor corner in these runs, because `signoff sim` does not cross them.
+
+A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and
+2.5 in the slow range at slow_hot, so the link bench allows 6 minutes a run. A rangeswitch run takes
+1.6 to 1.8 CPU minutes at slow_hot. The whole `make test` took 94.5 CPU minutes and 13.7 minutes on 8
+shared cores. .ci/run prints its own wall time.
+
+Two planted faults run in every `signoff run`, each a patch applied to a copy of the project. In
+tests/faults/rxbias_leg_unit.patch one leg of tl_rxbias loses a unit, and threshold_high_window
+catches it. In tests/faults/layout_dmir_short.patch a stray via shorts copy A's drain to copy B's in
+the array, and LVS of signoff/tl_dmir.toml catches it.
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
@@ -79,9 +125,6 @@ repository. It runs the benches at the corners of signoff/trilink.limits.toml an
 the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-The kit has no metal resistor model for ngspice, so the route model in bench/route.spice uses plain
-R and C elements scaled from the kit's metal3 data.
-
 ## Use
 
 Run the link at the typical corner in both ranges:
@@ -92,15 +135,18 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, and `signoff`.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells, Magic and
+Netgen (used by `signoff` for LVS and extraction), Python 3 with pytest, and `signoff`. `make layout`
+draws build/layout/tl_dmir.gds, which is never committed.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a cell |
-| bench/ | ngspice decks (link, bit, trip, enc, ctree), the route model, the link measurement and the word sequence |
-| tb/ | the islands of the link bench in SystemVerilog, run by d_cosim |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | short tests of the link and one-bit measurements and the word sequence, with their inputs in tests/cases/ |
-| doc/ | the design review and the failure notes |
+| bench/ | ngspice decks (link, bit, trip, rangeswitch, coupling, enc, ctree, dmir), the route model and its capacitance script, the measurements and the word sequence |
+| tb/ | the islands of the link, bit and rangeswitch benches in SystemVerilog, run by d_cosim |
+| layout/ | the klayout.db script that draws tl_dmir, and its plot script |
+| signoff/ | the configurations (trilink.toml of kind models, tl_dmir.toml of kind analog), the locked limits and the pending list |
+| tests/ | short tests of the measurements, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review, the failure notes and the layout plot |
