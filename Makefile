@@ -18,9 +18,9 @@ build/layout/tl_dmir.gds: layout/tl_dmir.py
 png: build/layout/tl_dmir.gds
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/tl_dmir.png
 
-build/%.vvp: tb/%.sv
+build/%.vvp: tb/%.sv $(wildcard tb/*.svh)
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -I tb -o $@ $<
 
 link: build
 	signoff sim $(CONFIG) link --corner tt --at fast=1,0

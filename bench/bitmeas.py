@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Symbol errors and latency per pair of successive symbols of the one-bit bench."""
 
-import os
 import sys
 
-from linkmeas import capture_errors, column, edges, handshakes, print_figures, read_wave, value_at
+from linkmeas import capture_errors, column, edges, handshakes, measure_wave, read_wave, value_at
 
 # the sequence that tb/bit_islands.sv sends after its settled idle
 SYMBOLS = (0, 0, 1, 1, 0, 1)
@@ -55,9 +54,7 @@ def measure(wave, symbols=SYMBOLS):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "bit.txt")
-    return print_figures("bitmeas", lambda: measure(read_wave(wave_path)))
+    return measure_wave("bitmeas", argv, "bit.txt", measure)
 
 
 if __name__ == "__main__":

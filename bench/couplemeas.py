@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """False edges of the idle bit of the coupling bench from its wrdata file."""
 
-import os
 import sys
 
-from linkmeas import MeasureError, column, edges, print_figures, read_wave, value_at
+from linkmeas import column, edges, measure_wave, read_wave, value_at, MeasureError
 
 # eight pulses of the aggressor in bench/coupling.spice
 AGGRESSOR_EDGES = 16
@@ -37,9 +36,7 @@ def measure(wave):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "coupling.txt")
-    return print_figures("couplemeas", lambda: measure(read_wave(wave_path)))
+    return measure_wave("couplemeas", argv, "coupling.txt", measure)
 
 
 if __name__ == "__main__":

@@ -191,11 +191,20 @@ def print_figures(tag, compute):
     return 0
 
 
+def wave_path(argv, name):
+    """The wave file named on the command line, or the one in the run's folder."""
+    return argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def measure_wave(tag, argv, name, measure):
+    path = wave_path(argv, name)
+    return print_figures(tag, lambda: measure(read_wave(path)))
+
+
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "link.txt")
+    wave = wave_path(argv, "link.txt")
     words_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "words.txt")
-    return print_figures("linkmeas", lambda: measure(read_wave(wave_path), read_words(words_path)))
+    return print_figures("linkmeas", lambda: measure(read_wave(wave), read_words(words_path)))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Symbol errors and wire-to-threshold ratios of the range-switch bench."""
 
-import os
 import sys
 
-from linkmeas import MeasureError, capture_errors, column, edges, print_figures, read_wave, value_at
+from linkmeas import capture_errors, column, edges, measure_wave, read_wave, value_at, MeasureError
 
 # the sequence that tb/rangeswitch_islands.sv sends: slow from reset, fast, slow again
 SYMBOLS = (0, 1, 1, 1, 0, 1, 1, 0, 1)
@@ -89,9 +88,7 @@ def measure(wave, symbols=SYMBOLS):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    wave_path = argv[1] if len(argv) > 1 else os.path.join(folder, "rangeswitch.txt")
-    return print_figures("rangemeas", lambda: measure(read_wave(wave_path)))
+    return measure_wave("rangemeas", argv, "rangeswitch.txt", measure)
 
 
 if __name__ == "__main__":

@@ -6,18 +6,15 @@ module rangeswitch_islands (
     input  wire [2:0] in,   // {ack, done, data_out}
     output reg  [6:0] out   // {finished, rx_ready, range_slow, range_fast, req_in, data_in, rx_ack}
 );
+    `include "bit_handshake.svh"
+
     // same order as SYMBOLS in bench/rangemeas.py: slow from reset, fast, slow again
     localparam int SYMBOLS = 9;
     localparam int GROUP = 3;
     localparam logic [SYMBOLS - 1:0] SEQUENCE = 9'b011101101;
     localparam real T_RESET = 5.0;
     localparam real T_SETTLE = 500.0;
-    localparam real T_SETUP = 0.3;
-    localparam real T_REACT = 0.05;
-    localparam real T_TAIL = 10.0;
 
-    wire ack = in[2];
-    wire done = in[1];
     integer index;
 
     initial out = 7'b0;
@@ -32,12 +29,7 @@ module rangeswitch_islands (
                 out[3] = ~out[3];
                 #(T_SETTLE);
             end
-            out[1] = SEQUENCE[SYMBOLS - 1 - index];
-            #(T_SETUP) out[2] = 1'b1;
-            wait (ack === 1'b1);
-            #(T_REACT) out[2] = 1'b0;
-            wait (ack === 1'b0);
-            #(T_REACT);
+            send(SEQUENCE[SYMBOLS - 1 - index]);
         end
 
         // the bench stops the analog run here, so a stray capture must show by then
@@ -47,11 +39,6 @@ module rangeswitch_islands (
     // island b: held in reset until t_settle after range_slow rises, then rx_ack after done
     initial begin
         #(T_RESET + T_SETTLE) out[5] = 1'b1;
-        forever begin
-            wait (done === 1'b1);
-            #(T_REACT) out[0] = 1'b1;
-            wait (done === 1'b0);
-            #(T_REACT) out[0] = 1'b0;
-        end
+        acknowledge;
     end
 endmodule
