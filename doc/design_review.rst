@@ -93,9 +93,9 @@ every other cell as schematic.
      - loses margin
      - Switch length at least 0.5 um, leg drain budgeted from ground, rx diode at gm/Id of 12 or
        more.
-     - enc bench at every corner in ``signoff run`` prints the 2I level; crossing X1 (slow_cold at
-       1.32 V) gives 80.5 uA and 24.3 uA. The trip bench at slow_cold is not rerun at vdd 1.08 V with
-       vrx 1.32 V. Open.
+     - By hand at slow_cold in the fast range: the enc bench gives a one of 79.8 uA at vdd 1.08 V,
+       and the trip bench with vdd 1.08 V and vrx 1.32 V gives 47.3% and 146.9% of I, with the
+       bias line at 19.9 uA. Done.
    * - R11
      - In the fast range at vrx 1.08 V the reference diode and the tl_rxbias leg leave the leg in
        triode, so the thresholds fall to 0.41I and 1.23I.

@@ -92,6 +92,10 @@ model, logic and flow rows are not built and are listed there too.
 | the same | 0.74 to 1.01 | 0.98 to 1.31 | slow_cold | signoff run, rangeswitch |
 | idle bit's input node swing, wack toggling | 2.4 to 3.6 mV | 3.9 to 5.1 mV | every corner | signoff run, coupling |
 
+signoff notes that the operating points of the link and rangeswitch decks converge only through
+ngspice's transient fallback, so the C-elements start from whatever state that leaves. Every one of
+those runs still passes all its words with no extra edge.
+
 The zero after a one is the worst pair at every corner. Its input node discharges through the input
 diode alone, and with 1.51 pF of route at slow_hot that takes about 4 ns of the 7.27 ns. The range
 switch keeps its ratio within 0.75 to 1.25 at slow_hot as planned, and leaves that band by a few
@@ -108,7 +112,7 @@ transistor corner in these runs, because `signoff sim` does not cross them.
 A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and
 2.5 in the slow range at slow_hot, so the link bench allows 6 minutes a run. A rangeswitch run takes
 1.6 to 1.8 CPU minutes at slow_hot. The whole `make test` took 94.5 CPU minutes and 13.7 minutes on 8
-shared cores. .ci/run prints its own wall time.
+shared cores, and .ci/run on a clean clone took 792 s on 8 cores. .ci/run prints its own wall time.
 
 Two planted faults run in every `signoff run`, each a patch applied to a copy of the project. In
 tests/faults/rxbias_leg_unit.patch one leg of tl_rxbias loses a unit, and threshold_high_window
