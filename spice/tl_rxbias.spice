@@ -54,21 +54,22 @@ xpm pm pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33
 xpmn vcn pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 xpma vcla pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
-* copy cascode gate: replicas of one cascode and one input unit at a quarter of i, so at idle
-* the copies' drains sit at the input diode's own voltage and their ratio carries no drain error
+* copy cascode gate: a 1 um cascode replica over one input unit, both at a quarter of i, so the
+* copies' drains sit near the input diode's own voltage; tl_drest sizes each copy's cascode so
+* that this holds near its own trip current
 xgcn vcn vcn cn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgcu cn cn vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
 
 * source cascode gate
 xgcp vcp vcp vrx vrx sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* clamp a gate: clamp replica at half density over the node a level diode
+* clamp a gate: clamp replica at the clamp's idle density over the node a level diode
 xgka vcla vcla la vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xgla la la vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * clamp b gate: node b idles at the threshold of a replica of inverter b with a weak nmos, which
 * follows inverter b's own threshold over process, supply and temperature about 0.2 v above it;
-* the pmos replica at a quarter of the clamp's density sets the gate
+* the pmos replica at the clamp's idle density sets the gate
 xgbn nb nb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xgbp nb nb vrx vrx sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xgkb nb vclb vclb vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

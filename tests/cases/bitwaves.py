@@ -1,6 +1,6 @@
 """Synthetic one-bit waveforms with known answers for the one-bit measurement tests."""
 
-from linkwaves import Trace, render
+from linkwaves import Trace, finish_handshake, render
 
 SYMBOLS = (0, 0, 1, 1, 0, 1)
 NAMES = ["time", "vdd", "vrx", "reqin", "din", "rq", "dq", "done"]
@@ -23,15 +23,6 @@ def bit_wave(latency=None, data_late=None, wrong=(), lost=(), extra=(), stop=len
         if symbol ^ (index in wrong):
             traces["dq"].set(data_at, True)
         done_at = max(t0 + delay, data_at) + 0.3e-9
-        if index not in lost:
-            traces["done"].set(done_at, True)
-            if index in extra:
-                traces["done"].set(done_at + 0.3e-9, False)
-                traces["done"].set(done_at + 0.6e-9, True)
-        back = done_at + 1.0e-9
-        traces["reqin"].set(back, False)
-        traces["rq"].set(back + 1.0e-9, False)
-        traces["dq"].set(back + 1.0e-9, False)
-        traces["done"].set(back + 1.3e-9, False)
+        finish_handshake(traces, ("rq", "dq"), done_at, index in lost, index in extra)
     end = start + len(SYMBOLS) * period + 10e-9
     return render(traces, NAMES, vdd, vrx, end)

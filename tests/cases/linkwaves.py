@@ -38,6 +38,20 @@ def render(traces, names, vdd, vrx, end):
     return "\n".join(rows) + "\n"
 
 
+def finish_handshake(traces, outputs, done_at, lost=False, extra=False):
+    """done at done_at (missing if lost, with a glitch if extra), then the return to idle."""
+    if not lost:
+        traces["done"].set(done_at, True)
+        if extra:
+            traces["done"].set(done_at + 0.3e-9, False)
+            traces["done"].set(done_at + 0.6e-9, True)
+    back = done_at + 1.0e-9
+    traces["reqin"].set(back, False)
+    for name in outputs:
+        traces[name].set(back + 1.0e-9, False)
+    traces["done"].set(back + 1.3e-9, False)
+
+
 def link_wave(latency=None, data_late=None, wrong=None, lost=(), extra=(), stop=16,
               vdd=1.2, vrx=1.2, period=8e-9, setup=0.3e-9):
     """latency[k]: presentation to req_out of bits 2 and 3 in s; data_late[k]: data_out delay instead."""
@@ -60,16 +74,7 @@ def link_wave(latency=None, data_late=None, wrong=None, lost=(), extra=(), stop=
                 traces[f"dq{bit}"].set(t0 + data_late.get(index, {}).get(bit, 0.8 * slow) if bit >= 2
                                        else arrive - 0.1e-9, True)
         done_at = t0 + max(slow, max(data_late.get(index, {}).values(), default=0)) + 0.2e-9
-        if index not in lost:
-            traces["done"].set(done_at, True)
-            if index in extra:
-                traces["done"].set(done_at + 0.3e-9, False)
-                traces["done"].set(done_at + 0.6e-9, True)
-        back = done_at + 1.0e-9
-        traces["reqin"].set(back, False)
-        for bit in range(4):
-            traces[f"rq{bit}"].set(back + 1.0e-9, False)
-            traces[f"dq{bit}"].set(back + 1.0e-9, False)
-        traces["done"].set(back + 1.3e-9, False)
+        outputs = [f"{kind}{bit}" for bit in range(4) for kind in ("rq", "dq")]
+        finish_handshake(traces, outputs, done_at, index in lost, index in extra)
     end = start + 16 * period + 2e-9
     return render(traces, NAMES, vdd, vrx, end)
