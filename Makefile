@@ -1,27 +1,64 @@
 PYTHON ?= python3
 CONFIG := signoff/trilink.toml
-ISLANDS := $(patsubst tb/%.sv,build/%.vvp,$(wildcard tb/*.sv))
+CORNERS := tt slow_cold slow_hot fast_cold
+RUNS := build/signoff/trilink/spec
+ISLANDS := build/islands.vvp build/bit_islands.vvp build/rangeswitch_islands.vvp
+MODEL := model/tl_tx.sv model/tl_rx.sv model/tl_rx_c_element.sv
+MODEL_DEPENDS := $(MODEL) model/tl_params.svh
+CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all build layout png link trip bit tests signoff test clean
+.PHONY: all build layout model png params plots link trip bit logic flow tests signoff test clean
 
 all: build
 
-build: $(ISLANDS) layout
+build: $(ISLANDS) model build/logic.vvp build/logic_reset.vvp layout
 
+# drawn array
 layout: build/layout/tl_dmir.gds
 
 build/layout/tl_dmir.gds: layout/tl_dmir.py
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/tl_dmir.py -rd out=$@
 
-png: build/layout/tl_dmir.gds
-	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/tl_dmir.png
-
+# islands of the analog benches, run by d_cosim
 build/%.vvp: tb/%.sv $(wildcard tb/*.svh)
 	@mkdir -p build
 	iverilog -g2012 -I tb -o $@ $<
 
+# model benches
+model: build/model_words.vvp build/model_bit.vvp build/verilator/model_words
+
+build/model_words.vvp: tb/model_words.sv $(MODEL_DEPENDS)
+	@mkdir -p build
+	iverilog -g2012 -I model -s model_words -o $@ tb/model_words.sv $(MODEL)
+
+build/model_bit.vvp: tb/model_bit.sv tb/bit_islands.sv $(wildcard tb/*.svh) $(MODEL_DEPENDS)
+	@mkdir -p build
+	iverilog -g2012 -I tb -I model -s model_bit -o $@ tb/model_bit.sv tb/bit_islands.sv $(MODEL)
+
+build/verilator/model_words: tb/model_words.sv $(MODEL_DEPENDS)
+	@mkdir -p build/verilator
+	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_words \
+		--Mdir build/verilator/model_words.obj -o ../model_words tb/model_words.sv $(MODEL)
+
+# controllers around the model at typical, and their reset test
+build/logic.vvp: tb/logic.sv $(CONTROLLERS) $(MODEL_DEPENDS)
+	@mkdir -p build
+	iverilog -g2012 -I model -s logic_bench -o $@ tb/logic.sv $(CONTROLLERS) $(MODEL)
+
+build/logic_reset.vvp: tb/logic_reset.sv $(CONTROLLERS)
+	@mkdir -p build
+	iverilog -g2012 -s logic_reset -o $@ tb/logic_reset.sv $(CONTROLLERS)
+
+logic: build/logic.vvp build/logic_reset.vvp
+	@vvp -n build/logic.vvp +trilink_params=model/params/tt.txt
+	@vvp -n build/logic_reset.vvp
+
+flow:
+	flow/run.sh
+
+# single benches at typical, while designing
 link: build
 	signoff sim $(CONFIG) link --corner tt --at fast=1,0
 
@@ -31,7 +68,17 @@ trip: build
 bit: build
 	signoff sim $(CONFIG) bit --corner tt --at fast=1,0
 
-tests:
+# documents, from the run folders of the last make signoff
+params:
+	@for corner in $(CORNERS); do cp $(RUNS)/model/$$corner/params.txt model/params/$$corner.txt || exit 1; done
+
+plots:
+	$(PYTHON) doc/plots.py $(RUNS)
+
+png: build/layout/tl_dmir.gds
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/tl_dmir.png
+
+tests: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -49,7 +49,7 @@ xackrx wack ack vdd vss tl_ackrx
 xload load_ack ack vdd vss sg13g2_buf_2
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(vrx) v(reqin) v(done) v(ack) v(ackc) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
+.save v(vdd) v(vrx) v(reqin) v(r0) v(done) v(ack) v(ackc) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
 + v(count4) v(count3) v(count2) v(count1) v(count0)
 .tran 10p {tstop}
 
@@ -91,6 +91,8 @@ let count_sixth = 16*(n4 gt half_vrx) + 8*(n3 gt half_vrx) + 4*(n2 gt half_vrx) 
 print word_sixth
 print count_sixth
 
-wrdata ctree.txt v(reqin) v(done) v(ack) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
+set wr_singlescale
+set wr_vecnames
+wrdata ctree.txt v(vdd) v(vrx) v(reqin) v(r0) v(done) v(ack) v(rx_ack) v(word3) v(word2) v(word1) v(word0)
 .endc
 .end

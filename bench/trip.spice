@@ -45,6 +45,9 @@ bw vss w i={inom}*v(x)
 .control
 set num_threads=1
 dc vsweep 0 2.5 1m
+set wr_singlescale
+set wr_vecnames
+wrdata trip.txt v(x) v(req_out) v(data_out) v(vrx)
 
 * trip points
 * A sweep that stops short can still hold both trips, so the trip currents are printed

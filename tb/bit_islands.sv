@@ -27,4 +27,7 @@ module bit_islands (
     end
 
     initial acknowledge;
+
+    localparam int FINISHED = 3;
+    `include "stall_watch.svh"
 endmodule

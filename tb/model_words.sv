@@ -1,0 +1,127 @@
+`timescale 1ns / 1ps
+
+module model_words;
+    // same order as bench/words.txt
+    localparam logic [63:0] WORDS = 64'h0364_fd9a_17e8_2bc5;
+    localparam int SENT = 32;
+    localparam real T_SETTLE = 500.0;
+    localparam real T_SETUP = 0.3;
+    localparam real T_REACT = 0.05;
+    localparam real T_TIMEOUT = 1000.0;
+    localparam real T_TICK = 10.0;
+    localparam real T_TAIL = 100.0;
+
+    real iref = 10.0e-6;
+    real vdd = 1.2;
+    real vrx = 1.2;
+    real vss = 0.0;
+    logic range_fast = 1'b0;
+    logic range_slow = 1'b1;
+    logic req_in = 1'b0;
+    logic [3:0] data_in = 4'b0;
+    logic rx_ack = 1'b0;
+    logic ack;
+    logic done;
+    logic wack;
+    logic [3:0] req_out;
+    logic [3:0] data_out;
+    real w [3:0];
+    real wbias;
+
+    logic [3:0] sent [0:SENT - 1];
+    logic [3:0] received [0:SENT - 1];
+    int received_count = 0;
+    int invalid = 0;
+    logic timed_out = 1'b0;
+    logic tick;
+
+    tl_tx tx (
+        .vdd, .vss, .iref, .range_fast, .range_slow, .req_in, .data_in,
+        .ack, .w, .wbias, .wack
+    );
+
+    tl_rx #(.LONG_ROUTE(4'b1100)) rx (
+        .vrx, .vss, .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
+    );
+
+    // bounded wait for ack, counted in simulated time
+    // A free-running tick wakes the wait, because in Verilator 5.046 a disable fork
+    // after join_any stops the run with a null pointer.
+    initial begin
+        tick = 1'b0;
+        forever #(T_TICK) tick = !tick;
+    end
+
+    task automatic wait_for_ack(input logic level);
+        realtime deadline;
+
+        deadline = $realtime + T_TIMEOUT;
+        while (ack !== level && !timed_out) begin
+            @(ack or tick);
+            timed_out = ack !== level && $realtime >= deadline;
+        end
+    endtask
+
+    // island a: four-phase sender, next word as soon as ack falls
+    task automatic send(input logic [3:0] word);
+        data_in = word;
+        #(T_SETUP) req_in = 1'b1;
+        wait_for_ack(1'b1);
+        if (timed_out)
+            return;
+        #(T_REACT) req_in = 1'b0;
+        wait_for_ack(1'b0);
+        if (timed_out)
+            return;
+        #(T_REACT);
+    endtask
+
+    // island b: capture on done, then rx_ack, released after done falls
+    initial begin
+        forever begin
+            wait (done === 1'b1);
+            #(T_REACT);
+            if (received_count < SENT)
+                received[received_count] = data_out;
+            if (req_out !== 4'b1111)
+                invalid++;
+            received_count++;
+            #(T_REACT) rx_ack = 1'b1;
+            wait (done === 1'b0);
+            #(T_REACT) rx_ack = 1'b0;
+        end
+    end
+
+    initial begin
+        int failures;
+        int count;
+
+        for (int index = 0; index < SENT; index++)
+            sent[index] = WORDS[63 - 4 * (index % 16) -: 4];
+
+        // slow range, then fast, each after its settle time
+        count = 0;
+        #(T_SETTLE);
+        while (count < 16 && !timed_out) begin
+            send(sent[count]);
+            count++;
+        end
+        if (!timed_out) begin
+            {range_fast, range_slow} = 2'b10;
+            #(T_SETTLE);
+        end
+        while (count < SENT && !timed_out) begin
+            send(sent[count]);
+            count++;
+        end
+
+        // a stray word after the last one must show by now
+        #(T_TAIL);
+        failures = int'(timed_out) + invalid + (received_count > SENT ? received_count - SENT : 0);
+        for (int index = 0; index < SENT; index++)
+            if (index >= received_count || received[index] !== sent[index])
+                failures++;
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule

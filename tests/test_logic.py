@@ -1,0 +1,36 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_logic(tree):
+    result = subprocess.run(["make", "-s", "logic"], cwd=tree, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def count(text, name):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+    assert len(found) == 1, text
+    return int(found[0])
+
+
+@pytest.fixture(scope="module")
+def clean_output():
+    return run_logic(ROOT)
+
+
+def test_both_benches_print_their_line(clean_output):
+    assert len(clean_output.splitlines()) == 2
+    count(clean_output, "failures")
+    count(clean_output, "unknown_outputs")
+
+
+def test_missing_parameter_file_fails():
+    result = subprocess.run(["vvp", "-n", str(ROOT / "build" / "logic.vvp")], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
