@@ -43,7 +43,10 @@ every other cell as schematic.
      - The link bench runs the islands at the shortest turnaround, and the model is characterised
        per pair of successive symbols.
      - The link and bit benches run their islands at the shortest turnaround (tb/islands.sv,
-       tb/bit_islands.sv). The link at a second turnaround is not run yet.
+       tb/bit_islands.sv). The model's decoder block run emulates the acknowledge with the ctree
+       run's delays, so every pair is taken at that turnaround, and model_latency holds the model
+       within 1.24 to 1.66% of the one-bit bench at every corner (signoff run of commit 814ab56).
+       The link at a second turnaround is not run.
    * - R5
      - Sixteen words sent once give fewer changes than both 5 mm bits need.
      - cosmetic
@@ -53,15 +56,19 @@ every other cell as schematic.
      - A range change between words makes every decoder show a valid symbol for up to 35 ns.
      - blocks words
      - tl_bias lags the wire path as much as the threshold path, range pins one-hot from reset,
-       island B released t_settle (500 ns) after the bias.
+       island B released t_settle (500 ns) after the bias. tl_tx_ctrl drives range_slow from reset
+       and holds words back for 250 clocks after reset and after each range change.
      - bench/rangeswitch.spice at every corner in ``signoff run``, row rangeswitch_words: 0 errors at every corner; the wire-to-threshold ratio stays within 0.84 to 1.16 at slow_hot and reaches 0.74 and 1.31 at slow_cold.
        Done.
    * - R7
      - rx_ack tied to done, or raised before capture, loses a one as a zero in a clocked island B.
      - blocks words
      - rx_ack rises only after capture and falls only after done is seen low.
-     - island B of the link bench follows the rule; the logic bench with a slow island B is not
-       built, listed in signoff/pending.
+     - tl_rx_ctrl raises rx_ack one clock after the capture and lowers it on the clock that sees
+       the synchronised done low. The logic bench runs both controllers around the model with island
+       B at half island A's clock, ready early and ready late, 32 words each, and checks R7 directly:
+       0 failures in ``signoff run`` (logic_bench). The planted rx_ack_follows_done.patch gives 95.
+       Done.
    * - R8
      - The full-swing acknowledge route beside a bit or the bias line couples 0.25 to 0.45 pF.
      - blocks words on silicon
@@ -109,7 +116,7 @@ every other cell as schematic.
      - The locked rows imply 24 link runs, and the 4 CPU-minute cap per run was not measured.
      - loses margin (CI time)
      - The model's reference is a one-bit bench, and one link run per range is timed at slow_cold.
-     - A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and 2.5 at slow_hot, recorded in the README, and the link bench allows 6. The whole ``make test`` took 94.5 CPU minutes. .ci/run prints its wall time. Done.
+     - A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and 2.5 at slow_hot, recorded in the README, and the link bench allows 6. The model's transistor reference is the one-bit bench, and a model run takes 4.0 to 4.1 CPU minutes a corner. The whole ``make test`` took 132.6 CPU minutes. .ci/run prints its wall time. Done.
    * - R13
      - Worst link word 10.6 ns at tt in the fast range. Comparator node B idled at 1.11 V and
        slewed 100 fC at 0.5I, node A idled near 0 V.

@@ -98,3 +98,20 @@ Low trip point with fast transistors at 105 C in the slow range
    0.1 to 0.2 V, carry more current than the diode. Input units of 1 um length raise the trip to
    44.3% but cost 0.8 ns of fast-range latency at slow_hot, so the case is listed in
    signoff/pending and not mended.
+
+Decoder block run crashed inside d_cosim
+   The first island of model/decode.spice bounded each wait with fork, join_any and disable fork.
+   The same code ran alone in vvp, but inside d_cosim vvp stopped on an assertion in its join, and
+   ngspice exited with signal 6. A hung bit is now found by a check that wakes every 100 ns and
+   ends the run once no island input has moved for that long (tb/stall_watch.svh), which the bit
+   bench uses too.
+
+Model bench stopped under Verilator on its time-out
+   The same fork and disable fork in tb/model_words.sv stopped the Verilator build's run with a null
+   pointer. The bounded wait is now woken by a free-running 10 ns tick.
+
+Model stopped on a symbol that never decoded
+   With the planted encoder fault the decoder block run never sees a one, and the characterisation
+   writes -1 for the latencies it could not measure. The model first took any negative latency as
+   a garbled file and stopped, so the model bench gave no figure. -1 now marks a symbol that never
+   completes, and the model bench counts the words it loses.

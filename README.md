@@ -47,6 +47,19 @@ is made from the GDS by `make png`.
 
 ![tl_dmir](doc/tl_dmir.png)
 
+The island controllers tl_tx_ctrl and tl_rx_ctrl (rtl/) are synthesisable SystemVerilog for a 500
+MHz island clock. tl_tx_ctrl presents a word one clock before req_in, synchronises ack in two
+flip-flops, drives range_slow from reset and holds words back for 250 clocks (t_settle) after reset
+and after each range change. tl_rx_ctrl synchronises done, captures data_out, raises rx_ack only
+after the capture and lowers it only after it has seen done low. flow/run.sh takes both through the
+kit's stock OpenROAD flow.
+
+The real-number model (model/) has the pins of tl_tx and tl_rx and reads its levels, trip currents
+and per-pair latencies from model/params/CORNER.txt. model/characterise.py, the `model` bench of
+signoff, writes that file at each corner from block runs, then compares the model with the one-bit
+transistor bench and runs the model's self-checking bench under Icarus Verilog and Verilator.
+doc/datasheet.rst describes the pins, timing, controllers and model, with the specification table.
+
 ## Results
 
 "signoff run" is `make test` on this commit. Every link, bit, trip, rangeswitch and coupling run uses
@@ -74,9 +87,17 @@ signoff/trilink.toml BENCH`, outside CI.
 | threshold_low_window (own row) | 40 to 60% of I | 46.0 to 48.7% | every corner, both ranges | signoff run |
 | threshold_high_window (own row) | 135 to 165% of I | 145.4 to 149.6% | every corner, both ranges | signoff run |
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
+| model_latency | 15% | 1.24 to 1.66% | every corner | signoff run, model |
+| model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
+| logic_bench | 0 checks | 0 | model at tt | signoff run, logic |
+| logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff run, logic |
+| flow_violations | 0 | 0 | slow and fast libraries | signoff run, flow |
+| flow_setup_slack | 0 ns | 0.224 ns | slow and fast libraries, 5% derate | signoff run, flow |
+| flow_hold_slack | 0 ns | 0.112 ns | slow and fast libraries, 5% derate | signoff run, flow |
 
 latency_fast stays unmet after three recorded attempts, with its analysis in signoff/pending. The
-model, logic and flow rows are not built and are listed there too.
+figures above are those of the signoff run of commit 814ab56, and doc/datasheet.rst gives them per
+corner.
 
 | Figure | Fast range | Slow range | Corner | Run |
 |---|---|---|---|---|
@@ -111,13 +132,19 @@ transistor corner in these runs, because `signoff sim` does not cross them.
 
 A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and
 2.5 in the slow range at slow_hot, so the link bench allows 6 minutes a run. A rangeswitch run takes
-1.6 to 1.8 CPU minutes at slow_hot. The whole `make test` took 94.5 CPU minutes and 13.7 minutes on 8
-shared cores, and .ci/run on a clean clone took 792 s on 8 cores. .ci/run prints its own wall time.
+1.6 to 1.8 CPU minutes at slow_hot. A model run takes 4.0 to 4.1 CPU minutes at every corner (slow_cold
+the slowest, 248 s), and one with the planted encoder fault 2.9 minutes at slow_hot, so the model
+bench allows 10. The flow takes 2.2 CPU minutes on two cores. The whole `make test` took 132.6 CPU
+minutes and 21 minutes on 8 shared cores. .ci/run prints its own wall time.
 
-Two planted faults run in every `signoff run`, each a patch applied to a copy of the project. In
-tests/faults/rxbias_leg_unit.patch one leg of tl_rxbias loses a unit, and threshold_high_window
-catches it. In tests/faults/layout_dmir_short.patch a stray via shorts copy A's drain to copy B's in
-the array, and LVS of signoff/tl_dmir.toml catches it.
+Four planted faults run in every `signoff run`, each a patch applied to a copy of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/rxbias_leg_unit.patch | one leg of tl_rxbias loses a unit | threshold_high_window |
+| tests/faults/enc_one_leg_units.patch | tl_enc's 2x leg has two units, so the model's one level equals idle | model_bench |
+| tests/faults/layout_dmir_short.patch | a stray via shorts copy A's drain to copy B's in the array | LVS of signoff/tl_dmir.toml |
+| tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
@@ -139,9 +166,15 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog, KLayout with the kit's PCells, Magic and
-Netgen (used by `signoff` for LVS and extraction), Python 3 with pytest, and `signoff`. `make layout`
-draws build/layout/tl_dmir.gds, which is never committed.
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator, KLayout with the kit's PCells,
+Magic and Netgen (used by `signoff` for LVS and extraction), Yosys and OpenROAD-flow-scripts in
+$FLOW_HOME for the flow, Python 3 with pytest, and `signoff`. `make layout` draws
+build/layout/tl_dmir.gds, which is never committed.
+
+Other targets: `make logic` runs the logic bench and the reset test, `make flow` the OpenROAD flow of
+both controllers. After `make signoff`, `make params` copies each corner's model parameters into
+model/params/, and `make plots` draws the datasheet's plots from the run folders (it needs
+matplotlib).
 
 ## Repository
 
@@ -149,8 +182,11 @@ draws build/layout/tl_dmir.gds, which is never committed.
 |---|---|
 | spice/ | one subcircuit a cell |
 | bench/ | ngspice decks (link, bit, trip, rangeswitch, coupling, enc, ctree, dmir), the route model and its capacitance script, the measurements and the word sequence |
-| tb/ | the islands of the link, bit and rangeswitch benches in SystemVerilog, run by d_cosim |
+| tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches |
+| model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
+| rtl/ | the island controllers and their synchroniser |
+| flow/ | the OpenROAD flow script, its configurations and constraints |
 | layout/ | the klayout.db script that draws tl_dmir, and its plot script |
 | signoff/ | the configurations (trilink.toml of kind models, tl_dmir.toml of kind analog), the locked limits and the pending list |
-| tests/ | short tests of the measurements, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the failure notes and the layout plot |
+| tests/ | short tests of the measurements, the characterisation, the model, the logic bench, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet with its plots and plot script, the design review and the failure notes |
