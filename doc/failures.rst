@@ -92,12 +92,14 @@ Route capacitance larger than planned
    unmet and is listed in signoff/pending.
 
 Low trip point with fast transistors at 105 C in the slow range
-   At ff, 105 C and 1.08 V, a crossing run outside CI, the 0.5I trip falls to 39.1% of I (38.3%
-   with the slow route), below the 40% of threshold_low_window, while every symbol still decodes.
-   The input diode sits at 12 to 64 mV there, below four kT/q, so the copies, whose drains sit at
-   0.1 to 0.2 V, carry more current than the diode. Input units of 1 um length raise the trip to
-   44.3% but cost 0.8 ns of fast-range latency at slow_hot, so the case is listed in
-   signoff/pending and not mended.
+   At ff, 105 C and 1.08 V, a crossing run outside CI, the 0.5I trip fell to 39.1% of I (38.3%
+   with the slow route), below the 40% of threshold_low_window, while every symbol still decoded.
+   The input diode sits at 12 to 64 mV there, below four kT/q, and the copy cascodes' gate came
+   from a replica at the diode's idle density, so copy A's drain sat about 20 mV above the diode
+   and carried a fifth more current. Input units of 1 um length raised the trip to 44.3% but cost
+   0.8 ns of fast-range latency at slow_hot. The replica now runs at an eighth of I, the diode's
+   density at the 0.5I trip, which gives 41.4% there with no latency cost. The case is kept as the
+   rows threshold_low_window_fast_hot and threshold_high_window_fast_hot.
 
 Decoder block run crashed inside d_cosim
    The first island of model/decode.spice bounded each wait with fork, join_any and disable fork.

@@ -28,6 +28,7 @@ NOT_DECODED = -1.0
 
 SIMULATION_FAULT = re.compile(r"error|time reversal|timestep too small|aborted", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+ISLAND = re.compile(r"\$ROOT/(build/[\w./-]+\.vvp)")
 
 
 class SimulationError(Exception):
@@ -39,7 +40,7 @@ def simulate(source, name, params, run_dir):
     title, body = Path(source).read_text().split("\n", 1)
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
-    lines.append(body.replace("$ROOT", str(ROOT)))
+    lines.append(local_islands(body, run_dir).replace("$ROOT", str(ROOT)))
     deck = run_dir / f"{name}.sp"
     deck.write_text("\n".join(lines))
 
@@ -49,6 +50,20 @@ def simulate(source, name, params, run_dir):
     log.write_text(output)
     check_simulation(name, output, result.returncode, log)
     return output
+
+
+def local_islands(body, run_dir):
+    """Links each island program that a deck names into the run folder, and names it there.
+
+    ngspice lowers the case of a .model string, so an absolute path with capitals would not open.
+    """
+    def link(match):
+        source = ROOT / match.group(1)
+        target = run_dir / source.name
+        if not target.exists():
+            target.symlink_to(source)
+        return source.name
+    return ISLAND.sub(link, body)
 
 
 def check_simulation(name, output, returncode, log):

@@ -49,15 +49,17 @@ xlm2 pm wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps
 xlp1 vcp wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xlp2 vcp wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* pmos mirror sourcing the nmos-side stacks
+* pmos mirror sourcing the nmos-side stacks, half a leg for the copy cascode replica
 xpm pm pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-xpmn vcn pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpmn vcn pm vrx vrx sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xpma vcla pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
-* copy cascode gate: a 1 um cascode replica over one input unit, both at a quarter of i, so the
-* copies' drains sit near the input diode's own voltage; tl_drest sizes each copy's cascode so
-* that this holds near its own trip current
-xgcn vcn vcn cn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* copy cascode gate: a 0.5 um cascode replica over one input unit, both at an eighth of i, so
+* copy a's drain sits at the input diode's own voltage at the 0.5i trip; tl_drest sizes copy b's
+* cascode so that this holds near its own trip current
+* The replica runs at the diode's density at the trip, not at idle, because with ff at 105 c the
+* diode sits below four kt/q and a copy drain only 20 mv higher carries a fifth more current.
+xgcn vcn vcn cn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgcu cn cn vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
 
 * source cascode gate

@@ -149,3 +149,11 @@ def test_parameter_file_has_every_key(tmp_path):
     assert all(len(fields) == 2 for fields in lines)
     assert len(keys) == len(set(keys)) == 1 + 2 * 6 + 2 * 2 * 8 + 4
     assert "slow.1mm.release1_ns" in keys and "fast.trip_high_ua" in keys
+
+
+def test_island_programs_are_linked_into_the_run_folder(tmp_path):
+    body = '.model islands d_cosim simulation="ivlng" sim_args=["$ROOT/build/bit_islands.vvp"]\n.include $ROOT/bench/route.spice\n'
+    text = characterise.local_islands(body, tmp_path)
+    assert 'sim_args=["bit_islands.vvp"]' in text
+    assert "$ROOT/bench/route.spice" in text
+    assert (tmp_path / "bit_islands.vvp").resolve() == ROOT / "build" / "bit_islands.vvp"
