@@ -130,40 +130,40 @@ runs with the extracted tl_dmir array and every other cell as schematic.
      - fast_cold
      - Run
    * - latency, fast range (limit 6 ns)
-     - 5.37 ns
-     - 5.89 ns
-     - 7.27 ns
-     - 4.66 ns
+     - 5.28 ns
+     - 5.87 ns
+     - 7.15 ns
+     - 4.58 ns
      - link
    * - latency, slow range (limit 20 ns)
-     - 14.55 ns
-     - 13.69 ns
-     - 17.61 ns
-     - 12.97 ns
+     - 14.34 ns
+     - 13.61 ns
+     - 17.27 ns
+     - 12.77 ns
      - link
    * - handshake cycle, fast range
-     - 14.7 ns
-     - 18.3 ns
-     - 20.9 ns
+     - 14.8 ns
+     - 18.4 ns
+     - 21.0 ns
      - 11.6 ns
      - link
    * - handshake cycle, slow range
-     - 28.3 ns
+     - 28.1 ns
      - 30.5 ns
-     - 36.0 ns
-     - 24.5 ns
+     - 35.9 ns
+     - 24.1 ns
      - link
    * - return to idle over 5 mm, req_in fall to req_out fall, fast range
-     - 6.41 ns
-     - 7.83 ns
-     - 8.62 ns
-     - 5.09 ns
+     - 6.54 ns
+     - 7.89 ns
+     - 8.79 ns
+     - 5.21 ns
      - decoder block run
    * - the same, slow range
-     - 12.70 ns
-     - 13.96 ns
-     - 15.87 ns
-     - 10.70 ns
+     - 12.88 ns
+     - 14.02 ns
+     - 16.09 ns
+     - 10.90 ns
      - decoder block run
    * - done after the last req_out edge, rise and fall
      - 0.21, 0.22 ns
@@ -179,7 +179,7 @@ runs with the extracted tl_dmir array and every other cell as schematic.
      - ctree
 
 The link rows come from bench/link.spice (16 words, bits 0 and 1 on 1 mm, bits 2 and 3 on 5 mm, kit
-drivers and loads) and the others from the block runs of the model command, all in the signoff run of commit 814ab56.
+drivers and loads) and the others from the block runs of the model command, all in the signoff run of commit 20badca.
 t_su, from data_in to req_in at the encoder pins, must be at least 0.3 ns, and the benches use
 exactly 0.3 ns. The handshake cycle is that of islands that answer within 0.05 ns. A clocked island
 adds its synchroniser and register delays on each side.
@@ -272,7 +272,7 @@ a 2.0 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, and
 to their first synchroniser stage only, and data_out a 2.0 ns maximum delay, because it is stable for
 the two synchroniser clocks before it is captured.
 
-.. list-table:: flow results, the signoff run of commit 814ab56
+.. list-table:: flow results, the signoff run of commit 20badca
    :header-rows: 1
 
    * - Controller
@@ -311,13 +311,13 @@ acknowledge path (bench/ctree.spice), and a 5 mm and a 1 mm bit with the route a
 pair is taken at the one-bit bench's shortest turnaround. The same command then runs the one-bit
 transistor bench and the model at that corner, and the model's self-checking bench (all 16 words in
 both ranges) under Icarus Verilog and Verilator. model/params/ holds the files of the four corners
-from the signoff run of commit 814ab56, copied by ``make params``.
+from the signoff run of commit 20badca, copied by ``make params``.
 
 The model does not draw supply current, carries no mismatch or noise, steps the levels at a range
 change instead of ramping them, and uses the shortest-turnaround latency whatever the turnaround, so
 that a slower island sees the model up to a few percent slow.
 
-.. list-table:: model against the one-bit transistor bench, the signoff run of commit 814ab56
+.. list-table:: model against the one-bit transistor bench, the signoff run of commit 20badca
    :header-rows: 1
 
    * - Corner
@@ -326,24 +326,24 @@ that a slower island sees the model up to a few percent slow.
      - Largest error over every pair (limit 15%)
      - Self-checking bench failures
    * - tt
-     - 5.37, 5.39 ns
-     - 14.60, 14.63 ns
-     - 1.41%
+     - 5.29, 5.31 ns
+     - 14.37, 14.40 ns
+     - 1.42%
      - 0
    * - slow_cold
-     - 5.88, 5.86 ns
-     - 13.71, 13.72 ns
-     - 1.64%
+     - 5.86, 5.82 ns
+     - 13.62, 13.63 ns
+     - 1.59%
      - 0
    * - slow_hot
-     - 7.28, 7.26 ns
-     - 17.67, 17.69 ns
-     - 1.66%
+     - 7.16, 7.15 ns
+     - 17.35, 17.36 ns
+     - 1.67%
      - 0
    * - fast_cold
-     - 4.66, 4.62 ns
-     - 13.01, 13.08 ns
-     - 1.24%
+     - 4.58, 4.54 ns
+     - 12.80, 12.86 ns
+     - 1.33%
      - 0
 
 The error is taken over the first symbol and the four pairs of successive symbols of the one-bit
@@ -356,7 +356,7 @@ Specification
 
 Every row is held at every corner of signoff/trilink.limits.toml unless the corner column names
 fewer. "extracted array" means the extracted tl_dmir with every other cell as schematic. All figures
-come from the signoff run of commit 814ab56 (``make test``), and the run column names its bench.
+come from the signoff run of commit 20badca (``make test``), and the run column names its bench.
 
 .. list-table::
    :header-rows: 1
@@ -381,49 +381,49 @@ come from the signoff run of commit 814ab56 (``make test``), and the run column 
      - link
    * - latency_fast
      - 6 ns
-     - 7.27 ns, unmet
+     - 7.15 ns, unmet
      - slow_hot (worst)
      - extracted array
      - link
    * - latency_slow
      - 20 ns
-     - 17.61 ns
+     - 17.27 ns
      - slow_hot (worst)
      - extracted array
      - link
    * - supply_fast
      - 2.4 mA
-     - 1.309 mA
+     - 1.301 mA
      - tt
      - extracted array
      - link
    * - supply_slow
      - 0.8 mA
-     - 0.514 mA
+     - 0.512 mA
      - tt
      - extracted array
      - link
    * - threshold_low_sigma
      - 4% of I
-     - 1.39% of I (30 samples, slow range)
+     - 1.54% of I (30 samples, slow range)
      - tt
      - extracted array
      - trip
    * - threshold_high_sigma
      - 4% of I
-     - 3.19% of I (30 samples, slow range)
+     - 3.55% of I (30 samples, slow range)
      - tt
      - extracted array
      - trip
    * - threshold_low_sigma_stretch
      - 2.5% of I
-     - 1.39% of I
+     - 1.54% of I
      - tt
      - extracted array
      - trip
    * - threshold_high_sigma_stretch
      - 2.5% of I
-     - 3.19% of I, unmet (stretch, gates nothing)
+     - 3.55% of I, unmet (stretch, gates nothing)
      - tt
      - extracted array
      - trip
@@ -441,7 +441,7 @@ come from the signoff run of commit 814ab56 (``make test``), and the run column 
      - link
    * - model_latency
      - 15%
-     - 1.66% (worst)
+     - 1.67% (worst)
      - slow_hot (worst)
      - model against extracted array
      - model
@@ -507,14 +507,26 @@ come from the signoff run of commit 814ab56 (``make test``), and the run column 
      - coupling
    * - threshold_low_window (own row)
      - 40 to 60% of I
-     - 46.0 to 48.7% of I
+     - 47.0 to 49.0% of I
      - every corner, both ranges
      - extracted array
      - trip
    * - threshold_high_window (own row)
      - 135 to 165% of I
-     - 145.4 to 149.6% of I
+     - 146.5 to 151.3% of I
      - every corner, both ranges
+     - extracted array
+     - trip
+   * - threshold_low_window_fast_hot (own row)
+     - 40 to 60% of I
+     - 41.4% (slow range) and 47.9% (fast range)
+     - ff, 105 C, 1.08 V
+     - extracted array
+     - trip
+   * - threshold_high_window_fast_hot (own row)
+     - 135 to 165% of I
+     - 151.4% and 152.6%
+     - ff, 105 C, 1.08 V
      - extracted array
      - trip
    * - tl_dmir: dmir_copy_error (own row)
@@ -533,7 +545,7 @@ of tl_dmir), and rx_ack following done instead of the capture (logic_bench).
 Plots
 -----
 
-The plot script doc/plots.py makes the first three plots from the run folders of the signoff run of commit 814ab56
+The plot script doc/plots.py makes the first three plots from the run folders of the signoff run of commit 20badca
 (``make plots``), and layout/plot.py draws the fourth from the GDS (``make png``).
 
 .. image:: trip.png
@@ -557,19 +569,22 @@ The drawn tl_dmir array of one decoder, 106.4 um x 20.5 um.
 Not run and pending
 -------------------
 
-latency_fast is unmet at slow_hot (7.27 ns against 6 ns) after three recorded attempts, and stays
+latency_fast is unmet at slow_hot (7.15 ns against 6 ns) after three recorded attempts, and stays
 in signoff/pending with its analysis: a zero after a one discharges the input node through the input
 diode alone, and its 1.5 pF of route and input gates hold about 4 ns of the latency at 105 C. Every
-other corner meets 6 ns. The stretch row for the 1.5I threshold's sigma (3.19% of I against 2.5%)
+other corner meets 6 ns. The stretch row for the 1.5I threshold's sigma (3.55% of I against 2.5%)
 is missed, and gates nothing.
 
 The crossings of the specification's ranges were run once outside CI on the enc, ctree, trip and bit
-benches. With fast transistors at 105 C and 1.08 V the 0.5I trip falls to 39.1% of I in the slow
-range, below the 40% of threshold_low_window, while every symbol still decodes. That case is listed
-in signoff/pending.
+benches. With fast transistors at 105 C and 1.08 V the 0.5I trip had fallen to 39.1% of I in the
+slow range. The copy cascode replica now runs at the input diode's density at the trip, and that case
+is held by the rows threshold_low_window_fast_hot and threshold_high_window_fast_hot. A larger
+replica (four input units and a 2 um cascode at 0.5I) raised that trip to 43.4% but the 1.5I sigma to
+4.96% of I at tt, so it was not taken.
 
 Not run: the link at a second, slower turnaround, so the model's use of the shortest-turnaround
 latency for slow islands rests on the design review's estimate. No noise figure is given, because
 ngspice's devices are silent in transient and no .noise run was made. The threshold sigma at
-slow_cold (1.57% and 3.64% of I) comes from one run outside CI. The controllers were not simulated
+slow_cold (1.70% and 3.89% of I, 30 samples) comes from one trip run outside CI with this commit's
+circuit, and leaves the 1.5I threshold 0.11% of I inside the limit there. The controllers were not simulated
 at gate level after the flow.

@@ -24,7 +24,7 @@ every other cell as schematic.
      - Latency budget rebuilt from the node equations, comparator nodes behind cascodes and clamps,
        make-before-break only towards a one.
      - bit bench at slow_hot in both ranges, then link latency_ns, in ``signoff run``. A zero after
-       a one is now the worst pair, 7.28 ns at slow_hot in the bit bench and 7.27 ns in the link (extracted array). Open, latency_fast is pending after three attempts.
+       a one is now the worst pair, 7.16 ns at slow_hot in the bit bench and 7.15 ns in the link (extracted array, signoff run of commit 20badca). Open, latency_fast is pending after three attempts.
    * - R2
      - A scaled-down copy A slows the slow-range zero word to 21.6 to 26.6 ns.
      - blocks latency_slow
@@ -124,7 +124,7 @@ every other cell as schematic.
      - Cascodes under each comparator node, follower clamps from tl_rxbias holding each node about
        0.2 V from its inverter's threshold, node B's clamp level set by a replica of inverter B.
      - bit bench, every pair at the shortest turnaround, slow_hot, both ranges, and link
-       latency_ns at every corner: one-bit worst pair 7.28 ns (fast) and 17.67 ns (slow) at slow_hot; link 7.27 ns and 17.61 ns at slow_hot, 5.37 ns and 14.55 ns at tt. latency_slow met, latency_fast open.
+       latency_ns at every corner: one-bit worst pair 7.16 ns (fast) and 17.35 ns (slow) at slow_hot; link 7.15 ns and 17.27 ns at slow_hot, 5.28 ns and 14.34 ns at tt (signoff run of commit 20badca). latency_slow met, latency_fast open.
    * - R14
      - d_cosim cannot take back a time step, and the split-supply runs met time reversals.
      - blocks words and the supply rows
@@ -136,8 +136,8 @@ every other cell as schematic.
        sigma grows at slow_cold.
      - blocks threshold_high_sigma, loses margin at -20 C
      - Input pair grown to 52 um2 per side, every pair's share taken at its operating point.
-     - trip bench, 30 samples at tt in CI (1.39% and 3.19% of I with the extracted array); 30 samples at slow_cold outside CI:
-       1.57% and 3.64% of I, recorded in the README. Done.
+     - trip bench, 30 samples at tt in CI (1.54% and 3.55% of I with the extracted array, signoff run of commit 20badca); 30 samples at slow_cold outside CI:
+       1.70% and 3.89% of I, recorded in the README. The copy cascode replica at the diode's trip density, taken for the fast-hot crossing, raised both from 1.39% and 3.19% at tt. Done.
    * - R16
      - A stand-in source on the bias line left tl_bias out of the sigma and the means.
      - loses margin
@@ -148,7 +148,7 @@ every other cell as schematic.
      - blocks threshold_high_sigma
      - Every pair budgeted at the sigma run's operating point.
      - Input pair 2.1%, tl_rxbias leg 0.55%, reference against source B 0.35%, tl_bias pairs
-       0.21 to 0.25% each, by the kit's mismatch data. Trip bench at tt: 1.39% and 3.19% of I with the extracted array. Done.
+       0.21 to 0.25% each, by the kit's mismatch data. Trip bench at tt: 1.54% and 3.55% of I with the extracted array (signoff run of commit 20badca). Done.
    * - R18
      - tl_bias's ratio errors count in full once the trip is read in % of the nominal I.
      - blocks threshold_high_sigma
@@ -161,7 +161,7 @@ every other cell as schematic.
      - loses margin (latency_fast)
      - Node A idles 0.13 to 0.29 V below its inverter's threshold with its cascode saturated, and
        the copies' cascode gate comes from a replica of one cascode over one input unit.
-     - bit bench at slow_hot in both ranges, zero after each symbol: zero after zero 6.87 ns, after one 7.28 ns, after a settled idle 7.13 ns (fast range), 15.19, 17.67 and 16.95 ns (slow range). Open with latency_fast.
+     - bit bench at slow_hot in both ranges, zero after each symbol: zero after zero 6.75 ns, after one 7.16 ns, after a settled idle 7.00 ns (fast range), 14.89, 17.35 and 16.56 ns (slow range). Open with latency_fast.
    * - R20
      - The CPU budget left out the rangeswitch deck.
      - loses margin (CI time)

@@ -71,23 +71,25 @@ signoff/trilink.toml BENCH`, outside CI.
 |---|---|---|---|---|
 | words_typical | 0 words | 0 in both ranges | tt | signoff run |
 | words | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast | 6 ns | 7.27 ns, unmet (5.37 at tt, 5.89 slow_cold, 4.66 fast_cold) | slow_hot | signoff run |
-| latency_slow | 20 ns | 17.61 ns (14.55 at tt, 13.69 slow_cold, 12.97 fast_cold) | slow_hot | signoff run |
-| supply_fast | 2.4 mA | 1.309 mA | tt | signoff run |
-| supply_slow | 0.8 mA | 0.514 mA | tt | signoff run |
-| threshold_low_sigma | 4% of I | 1.39% of I (30 samples, slow range) | tt | signoff run |
-| threshold_high_sigma | 4% of I | 3.19% of I (30 samples, slow range) | tt | signoff run |
-| threshold stretch rows | 2.5% of I | 1.39% met, 3.19% unmet | tt | signoff run |
+| latency_fast | 6 ns | 7.15 ns, unmet (5.28 at tt, 5.87 slow_cold, 4.58 fast_cold) | slow_hot | signoff run |
+| latency_slow | 20 ns | 17.27 ns (14.34 at tt, 13.61 slow_cold, 12.77 fast_cold) | slow_hot | signoff run |
+| supply_fast | 2.4 mA | 1.301 mA | tt | signoff run |
+| supply_slow | 0.8 mA | 0.512 mA | tt | signoff run |
+| threshold_low_sigma | 4% of I | 1.54% of I (30 samples, slow range) | tt | signoff run |
+| threshold_high_sigma | 4% of I | 3.55% of I (30 samples, slow range) | tt | signoff run |
+| threshold stretch rows | 2.5% of I | 1.54% met, 3.55% unmet | tt | signoff run |
 | supplies_tx_low | 0 words | 0 in both ranges | every corner | signoff run |
 | supplies_tx_high | 0 words | 0 in both ranges | every corner | signoff run |
 | link_glitches (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
 | bit_symbols (own row) | 0 symbols | 0 in both ranges | every corner | signoff run |
 | rangeswitch_words (own row) | 0 symbols | 0 | every corner | signoff run |
 | bus_coupling (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
-| threshold_low_window (own row) | 40 to 60% of I | 46.0 to 48.7% | every corner, both ranges | signoff run |
-| threshold_high_window (own row) | 135 to 165% of I | 145.4 to 149.6% | every corner, both ranges | signoff run |
+| threshold_low_window (own row) | 40 to 60% of I | 47.0 to 49.0% | every corner, both ranges | signoff run |
+| threshold_high_window (own row) | 135 to 165% of I | 146.5 to 151.3% | every corner, both ranges | signoff run |
+| threshold_low_window_fast_hot (own row) | 40 to 60% of I | 41.4% slow, 47.9% fast | ff, 105 C, 1.08 V | signoff run |
+| threshold_high_window_fast_hot (own row) | 135 to 165% of I | 151.4% slow, 152.6% fast | ff, 105 C, 1.08 V | signoff run |
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
-| model_latency | 15% | 1.24 to 1.66% | every corner | signoff run, model |
+| model_latency | 15% | 1.33 to 1.67% | every corner | signoff run, model |
 | model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
 | logic_bench | 0 checks | 0 | model at tt | signoff run, logic |
 | logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff run, logic |
@@ -96,19 +98,18 @@ signoff/trilink.toml BENCH`, outside CI.
 | flow_hold_slack | 0 ns | 0.112 ns | slow and fast libraries, 5% derate | signoff run, flow |
 
 latency_fast stays unmet after three recorded attempts, with its analysis in signoff/pending. The
-figures above are those of the signoff run of commit 814ab56, and doc/datasheet.rst gives them per
+figures above are those of the signoff run of commit 20badca, and doc/datasheet.rst gives them per
 corner.
 
 | Figure | Fast range | Slow range | Corner | Run |
 |---|---|---|---|---|
-| link handshake cycle | 14.7 ns | 28.3 ns | tt | signoff run |
-| link latency, vdd 1.08 V and vrx 1.32 V | 7.23 ns | 19.12 ns | slow_hot | signoff run |
-| link latency, vdd 1.32 V and vrx 1.08 V | 7.20 ns | 17.57 ns | slow_hot | signoff run |
-| one-bit latency, zero after zero, one after zero, zero after one, one after one | 6.87, 5.46, 7.28, 5.05 ns | 15.19, 10.83, 17.67, 8.56 ns | slow_hot | signoff run, bit |
-| the same | 5.11, 3.89, 5.37, 3.63 ns | 12.85, 8.41, 14.60, 6.82 ns | tt | signoff run, bit |
-| one-bit latency, zero after a settled idle | 7.13 ns | 16.95 ns | slow_hot | signoff run, bit |
-| trip sigma, low and high, 30 samples | | 1.57% and 3.64% of I | slow_cold | by hand, trip |
-| trip means, low and high, 30 samples | | 46.2% and 146.3% of I | tt | signoff run, trip |
+| link handshake cycle | 14.8 ns | 28.1 ns | tt | signoff run |
+| link latency, vdd 1.08 V and vrx 1.32 V | 7.11 ns | 18.80 ns | slow_hot | signoff run |
+| link latency, vdd 1.32 V and vrx 1.08 V | 7.07 ns | 17.26 ns | slow_hot | signoff run |
+| one-bit latency, zero after zero, one after zero, zero after one, one after one | 6.75, 5.64, 7.16, 5.21 ns | 14.89, 11.19, 17.35, 8.93 ns | slow_hot | signoff run, bit |
+| the same | 5.02, 4.01, 5.29, 3.74 ns | 12.64, 8.67, 14.37, 7.08 ns | tt | signoff run, bit |
+| one-bit latency, zero after a settled idle | 7.00 ns | 16.56 ns | slow_hot | signoff run, bit |
+| trip sigma, low and high, 30 samples | | 1.70% and 3.89% of I | slow_cold | by hand, trip |
 | range switch, wire to threshold ratio | 0.84 to 1.03 (to fast) | 0.97 to 1.16 (to slow) | slow_hot | signoff run, rangeswitch |
 | the same | 0.74 to 1.01 | 0.98 to 1.31 | slow_cold | signoff run, rangeswitch |
 | idle bit's input node swing, wack toggling | 2.4 to 3.6 mV | 3.9 to 5.1 mV | every corner | signoff run, coupling |
@@ -118,16 +119,19 @@ ngspice's transient fallback, so the C-elements start from whatever state that l
 those runs still passes all its words with no extra edge.
 
 The zero after a one is the worst pair at every corner. Its input node discharges through the input
-diode alone, and with 1.51 pF of route at slow_hot that takes about 4 ns of the 7.27 ns. The range
+diode alone, and with 1.51 pF of route at slow_hot that takes about 4 ns of the 7.15 ns. The range
 switch keeps its ratio within 0.75 to 1.25 at slow_hot as planned, and leaves that band by a few
 percent at the cold corners, where every symbol still decodes.
 
 The crossings of the specification's ranges were run once each outside CI with `signoff sim` on the
 enc, ctree, trip (no mismatch) and bit benches: slow_cold at 1.32 V, fast transistors at 105 C and
 1.08 V, the slow route with fast transistors at -20 C and at 105 C, and the fast route with slow_hot
-transistors. Every bit run decodes every symbol, and every trip point stays in its window except the
-0.5I trip in the slow range with fast transistors at 105 C (39.1% of I, 38.3% with the slow route),
-which is listed in signoff/pending with its cause. The kit's resistor and capacitor corners follow the
+transistors. Every bit run decodes every symbol. With fast transistors at 105 C and 1.08 V the 0.5I
+trip in the slow range first fell to 39.1% of I, because the copy cascode replica sat at the input
+diode's idle density. It now sits at the diode's density at the trip, which gives 41.4% there with
+no latency cost, and the case is kept as the rows threshold_low_window_fast_hot and
+threshold_high_window_fast_hot. That change raised the 1.5I sigma from 3.19% to 3.55% of I at tt and
+to 3.89% at slow_cold (by hand), inside the 4% limit. The kit's resistor and capacitor corners follow the
 transistor corner in these runs, because `signoff sim` does not cross them.
 
 A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and
@@ -135,7 +139,8 @@ A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast ran
 1.6 to 1.8 CPU minutes at slow_hot. A model run takes 4.0 to 4.1 CPU minutes at every corner (slow_cold
 the slowest, 248 s), and one with the planted encoder fault 2.9 minutes at slow_hot, so the model
 bench allows 10. The flow takes 2.2 CPU minutes on two cores. The whole `make test` took 132.6 CPU
-minutes and 21 minutes on 8 shared cores. .ci/run prints its own wall time.
+minutes and 21 minutes on 8 shared cores, and .ci/run on a clean clone of commit 20badca took 1109 s
+and 111 CPU minutes on 8 cores. .ci/run prints its own wall time.
 
 Four planted faults run in every `signoff run`, each a patch applied to a copy of the project:
 
