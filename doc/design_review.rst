@@ -45,7 +45,7 @@ every other cell as schematic.
      - The link and bit benches run their islands at the shortest turnaround (tb/islands.sv,
        tb/bit_islands.sv). The model's decoder block run emulates the acknowledge with the ctree
        run's delays, so every pair is taken at that turnaround, and model_latency holds the model
-       within 1.24 to 1.66% of the one-bit bench at every corner (signoff run of commit 814ab56).
+       within 1.33 to 1.67% of the one-bit bench at every corner (signoff run of commit 20badca).
        The link at a second turnaround is not run.
    * - R5
      - Sixteen words sent once give fewer changes than both 5 mm bits need.

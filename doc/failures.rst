@@ -88,7 +88,7 @@ Coupling deck failed its operating point at slow_cold
 Route capacitance larger than planned
    The kit's metal3 extraction rules give 262.7 fF/mm for the shielded bus, not 160 fF/mm, so a
    5 mm route is 1.51 pF at slow_hot. The input node's time constant grows with it, and a zero after
-   a one takes about 4 ns of its 7.27 ns at slow_hot in the input node alone. latency_fast stays
+   a one takes about 4 ns of its 7.15 ns at slow_hot in the input node alone. latency_fast stays
    unmet and is listed in signoff/pending.
 
 Low trip point with fast transistors at 105 C in the slow range
