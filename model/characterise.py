@@ -275,9 +275,11 @@ def characterise(run_dir, corner):
                   "so the model's latency is not compared", file=sys.stderr)
             continue
         names = [f"lat_{key}_ns" for key in ("first", *PAIRS)]
-        output = run_model(["vvp", "-n", str(build / "model_bit.vvp"), f"+trilink_params={parameters}", f"+fast={fast}"],
-                           f"model_bit {range_name}")
-        model_latency = printed(output, names, f"model_bit {range_name}")
+        model_wave = run_dir / f"model_bit_{range_name}.txt"
+        run_model(["vvp", "-n", str(build / "model_bit.vvp"), f"+trilink_params={parameters}", f"+fast={fast}",
+                   f"+wave={model_wave}"], f"model_bit {range_name}")
+        model = bitmeas.measure(read_wave(model_wave))
+        model_latency = {name: model[name] for name in names if name in model}
         errors.append(latency_error_pct(model_latency, {name: transistors[name] for name in names}))
         figures[f"bit_latency_{range_name}_ns"] = transistors["latency_ns"]
         figures[f"model_latency_{range_name}_ns"] = max(model_latency.values())
