@@ -8,7 +8,7 @@ MODEL_DEPENDS := $(MODEL) model/tl_params.svh
 CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all build layout model png params plots link trip bit logic flow tests signoff test clean
+.PHONY: all build layout model png params plots link trip bit assist shares logic flow tests signoff test clean
 
 all: build
 
@@ -67,6 +67,13 @@ trip: build
 
 bit: build
 	signoff sim $(CONFIG) bit --corner tt --at fast=1,0
+
+assist: build
+	signoff sim $(CONFIG) assist --corner tt --at fast=1,0
+
+# device-group shares of the trip sigma, by hand, outside signoff run
+shares: build
+	signoff sim bench/tripshare.toml tripshare --corner tt --at fast=0 --samples 0 -j 1 --out build/shares
 
 # documents, from the run folders of the last make signoff
 params:

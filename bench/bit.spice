@@ -7,6 +7,8 @@ bit bench: one 5 mm bit with its bias chain, completion tree and acknowledge pat
 * the run stops when island a flags the end; tstop only caps a hung bit
 .param tstop = {400n + (1 - fast) * 600n}
 .param inom = {fast * 40u + (1 - fast) * 12u}
+.csparam inom = {inom}
+.param assist = 1
 
 * supplies; drivers and loads have their own
 vvdd vdd 0 {vdd}
@@ -23,6 +25,10 @@ vfast fast_s 0 {fast * vdd}
 vslow slow_s 0 {(1 - fast) * vdd}
 xbfast range_fast fast_s vdrv vss sg13g2_buf_2
 xbslow range_slow slow_s vdrv vss sg13g2_buf_2
+
+* assist pin
+vassist assist_s 0 {assist * vdd}
+xbassist assist assist_s vdrv vss sg13g2_buf_2
 
 * islands
 * A 100 ps delay keeps d_cosim from cutting steps to 3 ps at every island edge, and with
@@ -49,14 +55,17 @@ xback rx_ack rx_ack_a vdrx vss sg13g2_buf_2
 * transmit side
 xbias iref range_fast range_slow vbp wbias_tx vdd vss tl_bias
 xenc vbp reqin din w_tx vdd vss tl_enc
+xassist vbp assist reqin din w_tx vdd vss tl_assist
 xackrx wack ack vdd vss tl_ackrx
 
 * routes
-xrw w_tx w vss tl_route len=5
+xrw w_tx w_far vss tl_route len=5
 xrb wbias_tx wbias vss tl_route len=5
 xra wack_rx wack vss tl_route len=5
 
 * receive side
+* vdecoder is a 0 V ammeter for the current into the decoder input.
+vdecoder w_far w 0
 xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss tl_rxbias
 xdec w ref0 vcn vcp vcla vclb rq dq vrx vss tl_dec
 xtree rq rq rq rq rx_ack done ackc vrx vss tl_ctree
@@ -79,15 +88,19 @@ xldq ldq dq vload vss sg13g2_inv_1
 xldone ldone done vload vss sg13g2_inv_1
 
 .option method=gear
-.save v(vdd) v(vrx) v(reqin) v(din) v(rq) v(dq) v(done) v(finished)
+.save v(vdd) v(vrx) v(reqin) v(din) v(rq) v(dq) v(done) v(finished) i(vdecoder)
 .tran 20p {tstop} 0 100p
 
 .control
 set num_threads=1
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once an A device is present, which
+* gave about twice the time points; the analog default moved the link latency by under 0.2 %
+set xtrtol=7
 stop when v(finished) > 0.5
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bit.txt v(vdd) v(vrx) v(reqin) v(din) v(rq) v(dq) v(done)
+let inom_level = 0 * v(vdd) + inom
+wrdata bit.txt v(vdd) v(vrx) v(reqin) v(din) v(rq) v(dq) v(done) i(vdecoder) inom_level
 .endc
 .end

@@ -3,7 +3,7 @@
 
 import sys
 
-from linkmeas import capture_errors, column, edges, handshakes, measure_wave, read_wave, value_at
+from linkmeas import MeasureError, capture_errors, column, edges, handshakes, measure_wave, read_wave, value_at
 
 # the sequence that tb/bit_islands.sv sends after its settled idle
 SYMBOLS = (0, 0, 1, 1, 0, 1)
@@ -53,8 +53,59 @@ def measure(wave, symbols=SYMBOLS):
     return figures
 
 
+def symbol_windows(wave, symbols):
+    time = column(wave, "time")
+    tx_half = max(column(wave, "vdd")) / 2
+    req_in = column(wave, "reqin")
+    data_in = column(wave, "din")
+    data_in_edges = edges(time, data_in, tx_half) + edges(time, data_in, tx_half, rising=False)
+    req_rises = edges(time, req_in, tx_half)
+    req_falls = edges(time, req_in, tx_half, rising=False)
+    return req_rises, handshakes(time, req_rises, req_falls, data_in_edges, len(symbols))
+
+
+def excursions(wave, symbols=SYMBOLS):
+    """Peak decoder input current past each outer level, in % of the nominal I.
+
+    The window of a symbol runs from its presentation to the fall of its request, so the
+    return to idle is not counted.
+    """
+    time = column(wave, "time")
+    current = column(wave, "i(vdecoder)")
+    inom = column(wave, "inom_level")[0]
+    if not inom > 0:
+        raise MeasureError(f"nominal current {inom} is not positive")
+    req_rises, windows = symbol_windows(wave, symbols)
+
+    peaks = {0: [], 1: []}
+    for index, (present, _, window_end) in enumerate(windows):
+        inside = [value for when, value in zip(time, current) if present <= when <= window_end]
+        if not inside:
+            continue
+        if symbols[index]:
+            peaks[1].append(max(inside) - 2 * inom)
+        else:
+            peaks[0].append(-min(inside))
+
+    figures = {}
+    if peaks[1]:
+        figures["one_excursion_pct"] = 100 * max(peaks[1]) / inom
+    if peaks[0]:
+        figures["zero_excursion_pct"] = 100 * max(peaks[0]) / inom
+    if len(req_rises) >= len(symbols):
+        rises = req_rises[:len(symbols)]
+        figures["cycle_ns"] = (rises[-1] - rises[0]) / (len(rises) - 1) * 1e9
+    return figures
+
+
+def measure_all(wave):
+    figures = measure(wave)
+    figures.update(excursions(wave))
+    return figures
+
+
 def main(argv):
-    return measure_wave("bitmeas", argv, "bit.txt", measure)
+    return measure_wave("bitmeas", argv, "bit.txt", measure_all)
 
 
 if __name__ == "__main__":

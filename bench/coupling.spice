@@ -11,6 +11,7 @@ coupling bench: an idle 5 mm bit beside the acknowledge route toggling at the ha
 .param period = {fast * 18n + (1 - fast) * 34n}
 .param start = 30n
 .param tstop = {start + 9 * period}
+.param assist = 1
 
 * supplies; drivers and loads have their own
 vvdd vdd 0 {vdd}
@@ -28,13 +29,17 @@ vslow slow_s 0 {(1 - fast) * vdd}
 xbfast range_fast fast_s vdrv vss sg13g2_buf_2
 xbslow range_slow slow_s vdrv vss sg13g2_buf_2
 
+* assist pin
+vassist assist_s 0 {assist * vdd}
+xbassist assist assist_s vdrv vss sg13g2_buf_2
+
 * request, data and rx_ack held low, so every bit idles at I
 vlow low_s 0 0
 xbidle idle low_s vdrv vss sg13g2_buf_2
 xback rx_ack low_s vdrx vss sg13g2_buf_2
 
 * transmitter
-xtx iref range_fast range_slow idle idle idle idle idle ack w0_tx w1_tx w2_tx w3_tx wbias_tx wack vdd vss tl_tx
+xtx iref range_fast range_slow assist idle idle idle idle idle ack w0_tx w1_tx w2_tx w3_tx wbias_tx wack vdd vss tl_tx
 
 * routes; bit 3 runs beside the aggressor
 xr0 w0_tx w0 vss tl_route len=1

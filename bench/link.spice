@@ -8,6 +8,7 @@ link bench: four bits with 1 mm and 5 mm routes, islands in d_cosim at the short
 
 * the run stops when island a flags the end; tstop only caps a hung link
 .param tstop = {600n + (1 - fast) * 900n}
+.param assist = 1
 
 * supplies; drivers and loads have their own so that idd holds the link alone
 vvdd vdd 0 {vdd}
@@ -24,6 +25,10 @@ rfast range_fast_s range_fast 1k
 rslow range_slow_s range_slow 1k
 vfast range_fast_s 0 {fast * vdd}
 vslow range_slow_s 0 {(1 - fast) * vdd}
+
+* assist pin
+vassist assist_s 0 {assist * vdd}
+xbassist assist assist_s vdrv vss sg13g2_buf_2
 
 * islands
 * A 100 ps delay keeps d_cosim from cutting steps to 3 ps at every island edge, and with
@@ -55,7 +60,7 @@ xbd3 din3 din3_a vdrv vss sg13g2_buf_2
 xback rx_ack rx_ack_a vdrx vss sg13g2_buf_2
 
 * transmitter
-xtx iref range_fast range_slow reqin din0 din1 din2 din3 ack w0_tx w1_tx w2_tx w3_tx wbias_tx wack vdd vss tl_tx
+xtx iref range_fast range_slow assist reqin din0 din1 din2 din3 ack w0_tx w1_tx w2_tx w3_tx wbias_tx wack vdd vss tl_tx
 
 * routes
 xr0 w0_tx w0 vss tl_route len=1
@@ -87,6 +92,9 @@ xldn ldn done vload vss sg13g2_inv_1
 
 .control
 set num_threads=1
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once an A device is present, which
+* gave about twice the time points; the analog default moved the link latency by under 0.2 %
+set xtrtol=7
 stop when v(finished) > 0.5
 run
 meas tran idd_tx avg i(vvdd)

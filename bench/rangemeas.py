@@ -75,7 +75,9 @@ def measure(wave, symbols=SYMBOLS):
     for name, (high, low) in extremes.items():
         figures[f"ratio_max_{name}"] = high
         figures[f"ratio_min_{name}"] = low
-    figures["ratio_release"] = ratios(time, wire, leg, release, release + 1e-9)[0]
+    # The ratio at release is read in the nanosecond before it, because island a may present its
+    # first symbol at the release and the assist then pulls the wire below zero.
+    figures["ratio_release"] = ratios(time, wire, leg, release - 1e-9, release)[-1]
 
     # the shortest wait between a range edge and the link's next use of the bias
     waits = [release - events["start"]]

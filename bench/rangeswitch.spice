@@ -6,6 +6,7 @@ rangeswitch bench: start from reset and a range change each way between words on
 
 * the run stops when island a flags the end; tstop only caps a hung bit
 .param tstop = 3u
+.param assist = 1
 
 * supplies; drivers and loads have their own
 vvdd vdd 0 {vdd}
@@ -40,11 +41,16 @@ xbreq reqin req_a vdrv vss sg13g2_buf_2
 xbdata din din_a vdrv vss sg13g2_buf_2
 xbslow range_slow slow_a vdrv vss sg13g2_buf_2
 xbfast range_fast fast_a vdrv vss sg13g2_buf_2
+
+* assist pin
+vassist assist_s 0 {assist * vdd}
+xbassist assist assist_s vdrv vss sg13g2_buf_2
 xback rx_ack rx_ack_a vdrx vss sg13g2_buf_2
 
 * transmit side
 xbias iref range_fast range_slow vbp wbias_tx vdd vss tl_bias
 xenc vbp reqin din w_tx vdd vss tl_enc
+xassist vbp assist reqin din w_tx vdd vss tl_assist
 xackrx wack ack vdd vss tl_ackrx
 
 * routes
@@ -86,6 +92,9 @@ xldone ldone done vload vss sg13g2_inv_1
 
 .control
 set num_threads=1
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once an A device is present, which
+* gave about twice the time points; the analog default moved the link latency by under 0.2 %
+set xtrtol=7
 stop when v(finished) > 0.5
 run
 set wr_singlescale

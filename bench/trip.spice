@@ -40,41 +40,90 @@ vsweep x 0 dc 0
 bw vss w i={inom}*v(x)
 
 .option method=gear reltol=1e-4
-.save v(x) v(req_out) v(data_out) v(vrx) v(vdd) v(wbias) v(ref0) i(vref) i(vline)
+.save v(x) v(req_out) v(data_out) v(vrx) v(vdd) v(wbias) v(ref0) v(vcp) v(xdec.xrest.a) v(xdec.xrest.b)
++ i(vref) i(vline)
 
 .control
 set num_threads=1
-dc vsweep 0 2.5 1m
+
+* idle point, x = 1
+* Each cascode's margin is its vds less the model's own saturation voltage (psp vdss).
+alter vsweep dc = 1
+op
+let casc_copy_a_mv = 1000*(abs(@n.xdec.xrest.xcna.nsg13_lv_nmos[vds]) - abs(@n.xdec.xrest.xcna.nsg13_lv_nmos[vdss]))
+let casc_copy_b_mv = 1000*(abs(@n.xdec.xrest.xcnb.nsg13_lv_nmos[vds]) - abs(@n.xdec.xrest.xcnb.nsg13_lv_nmos[vdss]))
+let casc_source_a_mv = 1000*(abs(@n.xdec.xrest.xcpa.nsg13_lv_pmos[vds]) - abs(@n.xdec.xrest.xcpa.nsg13_lv_pmos[vdss]))
+let casc_source_b_mv = 1000*(abs(@n.xdec.xrest.xcpb.nsg13_lv_pmos[vds]) - abs(@n.xdec.xrest.xcpb.nsg13_lv_pmos[vdss]))
+let casc_min_mv = casc_copy_a_mv
+if casc_copy_b_mv < casc_min_mv
+  let casc_min_mv = casc_copy_b_mv
+end
+if casc_source_a_mv < casc_min_mv
+  let casc_min_mv = casc_source_a_mv
+end
+if casc_source_b_mv < casc_min_mv
+  let casc_min_mv = casc_source_b_mv
+end
+let ref_ua = 1e6*i(vref)
+let line_ua = 1e6*i(vline)
+let line_headroom_v = v(vdd) - v(wbias)
+let node_a_v = v(xdec.xrest.a)
+let node_b_v = v(xdec.xrest.b)
+let vcp_v = v(vcp)
+print casc_copy_a_mv casc_copy_b_mv casc_source_a_mv casc_source_b_mv casc_min_mv
+print ref_ua line_ua line_headroom_v node_a_v node_b_v vcp_v
+
+* trip points
+* A coarse sweep over every level finds both trips to 1 % of I, and a fine sweep of 41 points
+* at 0.1 % of I around each gives the trip current. A sweep that stops short can still hold its
+* trip, so a trip current is printed only when every point of its sweep has converged, and a
+* short sweep fails the rows.
+dc vsweep 0 2.5 10m
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(x) v(req_out) v(data_out) v(vrx)
-
-* trip points
-* A sweep that stops short can still hold both trips, so the trip currents are printed
-* only when every one of the 2501 points has converged, and a short sweep fails the rows.
 let half = v(vrx)[0]/2
-meas dc ulow when v(req_out)=half fall=1
-meas dc uhigh when v(data_out)=half rise=1
-let low_pct = 100*ulow
-let high_pct = 100*uhigh
-let points = length(v(x))
-if points = 2501
-  echo "low_pct = $&low_pct"
-  echo "high_pct = $&high_pct"
+let coarse_points = length(v(x))
+meas dc coarse_low when v(req_out)=half fall=1
+meas dc coarse_high when v(data_out)=half rise=1
+set coarse_ok = 0
+if coarse_points >= 251
+  set coarse_ok = 1
 else
-  echo "dc sweep stopped after $&points points"
+  echo "coarse sweep stopped after $&coarse_points points"
 end
 
-* bias chain at idle
-meas dc ref_a find i(vref) at=1
-meas dc line_a find i(vline) at=1
-meas dc ref_v find v(ref0) at=1
-meas dc wbias_v find v(wbias) at=1
-let ref_ua = 1e6*ref_a
-let line_ua = 1e6*line_a
-let line_headroom_v = v(vdd)[0] - wbias_v
-echo "ref_ua = $&ref_ua"
-echo "line_ua = $&line_ua"
-echo "line_headroom_v = $&line_headroom_v"
+* ngspice variables, because vectors stay behind in the coarse sweep's plot
+let low_start = floor(1000*coarse_low - 20)/1000
+let low_stop = low_start + 0.04
+let high_start = floor(1000*coarse_high - 20)/1000
+let high_stop = high_start + 0.04
+set low_start = "$&low_start"
+set low_stop = "$&low_stop"
+set high_start = "$&high_start"
+set high_stop = "$&high_stop"
+
+dc vsweep $low_start $low_stop 1m
+let half = v(vrx)[0]/2
+meas dc ulow when v(req_out)=half fall=1
+meas dc node_a_trip_v find v(xdec.xrest.a) when v(req_out)=half fall=1
+let low_pct = 100*ulow
+let points = length(v(x))
+if points >= 41 & $coarse_ok = 1
+  echo "low_pct = $&low_pct"
+else
+  echo "low sweep stopped after $&points points"
+end
+
+dc vsweep $high_start $high_stop 1m
+let half = v(vrx)[0]/2
+meas dc uhigh when v(data_out)=half rise=1
+let high_pct = 100*uhigh
+let points = length(v(x))
+if points >= 41 & $coarse_ok = 1
+  echo "high_pct = $&high_pct"
+else
+  echo "high sweep stopped after $&points points"
+end
 .endc
 .end

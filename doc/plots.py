@@ -48,11 +48,11 @@ def trip_plot(spec, out):
 def latency_plot(spec, out):
     fig, axes = plt.subplots(1, 2, figsize=(7.5, 2.8))
     width = 0.8 / len(PAIRS)
-    for axis, (name, _, _) in zip(axes, RANGES):
+    for axis, (name, fast, _) in zip(axes, RANGES):
         for offset, pair in enumerate(PAIRS):
             values = []
             for corner in CORNERS:
-                figures = bitmeas.measure(read_wave(spec / "model" / corner / f"bit_{name}.txt"))
+                figures = bitmeas.measure(read_wave(spec / "bit" / f"{corner}_fast_{fast}" / "bit.txt"))
                 values.append(figures[f"lat_{pair}_ns"])
             positions = [k + (offset - len(PAIRS) / 2 + 0.5) * width for k in range(len(CORNERS))]
             axis.bar(positions, values, width, label=pair)

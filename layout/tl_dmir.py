@@ -3,7 +3,7 @@ import os
 import pya
 
 # unit devices (um)
-NMOS_W, NMOS_L, NMOS_FINGERS = 26.0, 0.5, 4
+NMOS_W, NMOS_L, NMOS_FINGERS = 13.0, 1.0, 2
 PMOS_W, PMOS_L, PMOS_FINGERS = 16.0, 4.0, 2
 
 # units per group, diode first

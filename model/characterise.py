@@ -15,8 +15,14 @@ import bitmeas  # noqa: E402
 from linkmeas import MeasureError, column, edges, read_wave  # noqa: E402
 
 RANGES = (("fast", 1, 40.0), ("slow", 0, 12.0))
+MODES = (("assist", 1), ("plain", 0))
 ROUTES = (("5mm", "5"), ("1mm", "1"))
 PAIRS = ("00", "01", "10", "11")
+
+# One-bit transistor runs, by range and mode. Each range and each mode is compared once, because
+# a third run would take a model run past 6 CPU minutes at slow_cold. The tables of the two pairs
+# left out still come from the decode runs.
+BIT_RUNS = (("fast", "assist"), ("slow", "plain"))
 
 # the sequence of tb/decode_islands.sv: 0 from idle, then 00, 01, 11, 10, 01, and 1 from idle
 SYMBOLS = (0, 0, 1, 1, 0, 1, 1)
@@ -37,12 +43,8 @@ class SimulationError(Exception):
 
 def simulate(source, name, params, run_dir):
     """Runs a deck of the project with this corner's models and netlist, and returns its output."""
-    title, body = Path(source).read_text().split("\n", 1)
-    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    lines.append(local_islands(body, run_dir).replace("$ROOT", str(ROOT)))
     deck = run_dir / f"{name}.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(deck_text(Path(source).read_text(), params, run_dir))
 
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -50,6 +52,21 @@ def simulate(source, name, params, run_dir):
     log.write_text(output)
     check_simulation(name, output, result.returncode, log)
     return output
+
+
+def deck_text(text, params, run_dir):
+    """The deck with the corner's header and netlist, and params after the deck's own lines.
+
+    ngspice keeps the last .param of a name, so a value given here overrides the deck's default
+    (assist), and one that the deck leaves out (fast) is still seen by lines above it.
+    """
+    title, body = text.split("\n", 1)
+    body = local_islands(body, run_dir).replace("$ROOT", str(ROOT))
+    lines = body.split("\n")
+    end = next((k for k, line in enumerate(lines) if line.strip().lower().startswith((".control", ".end"))), len(lines))
+    overrides = [f".param {key}={value}" for key, value in params.items()]
+    header = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join(header + lines[:end] + overrides + lines[end:])
 
 
 def local_islands(body, run_dir):
@@ -186,6 +203,41 @@ def decode_latencies(wave, suffix, symbols=SYMBOLS):
     return latencies
 
 
+def assist_pulses(wave, suffix, symbols=SYMBOLS):
+    """Sink and source pulse of one bit's assist in the decoder block run, in uA and ns.
+
+    The current is read positive while the assist sinks. The pulse is the median peak over the
+    symbols of its kind, and its width the median charge over that peak, so that a rectangle of
+    that current and width carries the median charge.
+    """
+    time = column(wave, "time")
+    tx_half = max(column(wave, "vdd")) / 2
+    current = column(wave, f"i(vpulse{suffix})")
+    request = column(wave, f"reqin{suffix}")
+    rises = edges(time, request, tx_half)
+    falls = edges(time, request, tx_half, rising=False)
+
+    # a hung bit gives the pulses of the symbols that it completed, and none of a kind it never sent
+    found = {0: [], 1: []}
+    for index, (symbol, rise, fall) in enumerate(zip(symbols, rises, falls)):
+        sign = -1.0 if symbol else 1.0
+        charge = 0.0
+        peak = 0.0
+        for k in range(1, len(time)):
+            if rise <= time[k - 1] and time[k] <= fall:
+                charge += sign * (current[k] + current[k - 1]) / 2 * (time[k] - time[k - 1])
+                peak = max(peak, sign * current[k])
+        found[symbol].append((max(charge, 0.0), peak))
+
+    pulses = {}
+    for symbol, name in ((0, "sink"), (1, "source")):
+        charge = statistics.median(charge for charge, _ in found[symbol]) if found[symbol] else 0.0
+        peak = statistics.median(peak for _, peak in found[symbol]) if found[symbol] else 0.0
+        pulses[f"assist_{name}_ua"] = peak * 1e6
+        pulses[f"assist_{name}_ns"] = charge / peak * 1e9 if peak > 0 else 0.0
+    return pulses
+
+
 def write_parameters(path, corner, levels, latencies, delays):
     lines = [
         f"# model parameters at corner {corner}, written by model/characterise.py from block runs at that corner",
@@ -195,9 +247,10 @@ def write_parameters(path, corner, levels, latencies, delays):
     for range_name, _, _ in RANGES:
         for key, value in levels[range_name].items():
             lines.append(f"{range_name}.{key} {value:.6g}")
-        for route, _ in ROUTES:
-            for key, value in latencies[range_name][route].items():
-                lines.append(f"{range_name}.{route}.{key}_ns {value:.6g}")
+        for mode, _ in MODES:
+            for route, _ in ROUTES:
+                for key, value in latencies[range_name][mode][route].items():
+                    lines.append(f"{range_name}.{mode}.{route}.{key}_ns {value:.6g}")
     for key, value in delays.items():
         lines.append(f"{key} {value:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -211,6 +264,28 @@ def latency_error_pct(model, transistors):
             raise MeasureError(f"model: no {key}")
         worst = max(worst, abs(model[key] - reference) / reference * 100)
     return worst
+
+
+def compared(results):
+    """Figures of the one-bit comparisons, each (transistors, model) by range and mode.
+
+    latency_error_pct is the worst over every comparison, and is left out when one is missing.
+    """
+    names = [f"lat_{key}_ns" for key in ("first", *PAIRS)]
+    figures = {}
+    errors = []
+    for (range_name, mode), (transistors, model) in results.items():
+        if transistors is None:
+            continue
+        model_latency = {name: model[name] for name in names if name in model}
+        error = latency_error_pct(model_latency, {name: transistors[name] for name in names})
+        errors.append(error)
+        figures[f"bit_latency_{range_name}_{mode}_ns"] = transistors["latency_ns"]
+        figures[f"model_latency_{range_name}_{mode}_ns"] = max(model_latency.values())
+        figures[f"latency_error_{range_name}_{mode}_pct"] = error
+    if errors and len(errors) == len(results):
+        figures["latency_error_pct"] = max(errors)
+    return figures
 
 
 def run_model(command, source):
@@ -250,10 +325,15 @@ def characterise(run_dir, corner):
                     "-o", str(run_dir / "decode_islands.vvp"), str(ROOT / "tb" / "decode_islands.sv")], check=True)
     latencies = {}
     for range_name, fast, _ in RANGES:
-        simulate(ROOT / "model" / "decode.spice", f"decode_{range_name}", {"fast": fast}, run_dir)
-        wave = read_wave(run_dir / "decode.txt")
-        latencies[range_name] = {route: decode_latencies(wave, suffix) for route, suffix in ROUTES}
-        (run_dir / "decode.txt").rename(run_dir / f"decode_{range_name}.txt")
+        latencies[range_name] = {}
+        for mode, assist in MODES:
+            name = f"decode_{range_name}_{mode}"
+            simulate(ROOT / "model" / "decode.spice", name, {"fast": fast, "assist": assist}, run_dir)
+            wave = read_wave(run_dir / "decode.txt")
+            latencies[range_name][mode] = {route: decode_latencies(wave, suffix) for route, suffix in ROUTES}
+            if assist:
+                levels[range_name].update(assist_pulses(wave, "5"))
+            (run_dir / "decode.txt").rename(run_dir / f"{name}.txt")
 
     parameters = run_dir / "params.txt"
     write_parameters(parameters, corner, levels, latencies, delays)
@@ -263,34 +343,45 @@ def characterise(run_dir, corner):
         if not (build / needed).exists():
             raise SimulationError(f"build/{needed} is missing: run make build first")
 
-    # one-bit bench on transistors against the model
-    figures = {}
-    errors = []
-    for range_name, fast, _ in RANGES:
-        simulate(ROOT / "bench" / "bit.spice", f"bit_{range_name}", {"fast": fast}, run_dir)
-        transistors = bitmeas.measure(read_wave(run_dir / "bit.txt"))
-        (run_dir / "bit.txt").rename(run_dir / f"bit_{range_name}.txt")
-        if transistors.get("errors") or "latency_ns" not in transistors:
-            print(f"characterise: the one-bit bench did not pass in the {range_name} range, "
-                  "so the model's latency is not compared", file=sys.stderr)
-            continue
-        names = [f"lat_{key}_ns" for key in ("first", *PAIRS)]
-        model_wave = run_dir / f"model_bit_{range_name}.txt"
-        run_model(["vvp", "-n", str(build / "model_bit.vvp"), f"+trilink_params={parameters}", f"+fast={fast}",
-                   f"+wave={model_wave}"], f"model_bit {range_name}")
-        model = bitmeas.measure(read_wave(model_wave))
-        model_latency = {name: model[name] for name in names if name in model}
-        errors.append(latency_error_pct(model_latency, {name: transistors[name] for name in names}))
-        figures[f"bit_latency_{range_name}_ns"] = transistors["latency_ns"]
-        figures[f"model_latency_{range_name}_ns"] = max(model_latency.values())
-    if len(errors) == len(RANGES):
-        figures["latency_error_pct"] = max(errors)
-
     # self-checking bench of the model under both simulators
     failures = 0
     for command in (["vvp", "-n", str(build / "model_words.vvp")], [str(build / "verilator" / "model_words")]):
         output = run_model(command + [f"+trilink_params={parameters}"], command[-1])
         failures += printed(output, ("failures",), command[-1])["failures"]
+
+    # A model that fails its own bench is not compared with the transistors, which saves the
+    # one-bit runs, and its missing latency error fails model_latency.
+    if failures:
+        print(f"characterise: the model failed {failures:g} checks of its own bench, so its latency is not compared",
+              file=sys.stderr)
+        return {"failures": failures}
+
+    # one-bit bench on transistors against the model
+    fast_pins = {range_name: fast for range_name, fast, _ in RANGES}
+    assist_pins = dict(MODES)
+    results = {}
+    for range_name, mode in BIT_RUNS:
+        fast, assist = fast_pins[range_name], assist_pins[mode]
+        name = f"bit_{range_name}_{mode}"
+        simulate(ROOT / "bench" / "bit.spice", name, {"fast": fast, "assist": assist}, run_dir)
+        transistors = bitmeas.measure(read_wave(run_dir / "bit.txt"))
+        (run_dir / "bit.txt").rename(run_dir / f"{name}.txt")
+        if transistors.get("errors") or "latency_ns" not in transistors:
+            print(f"characterise: the one-bit bench did not pass in the {range_name} range, {mode} mode, "
+                  "so the model's latency is not compared", file=sys.stderr)
+            results[range_name, mode] = (None, None)
+            continue
+        model_wave = run_dir / f"model_{name}.txt"
+        run_model(["vvp", "-n", str(build / "model_bit.vvp"), f"+trilink_params={parameters}", f"+fast={fast}",
+                   f"+assist={assist}", f"+wave={model_wave}"], f"model_bit {range_name} {mode}")
+        model = bitmeas.measure(read_wave(model_wave))
+        if model.get("errors") or "latency_ns" not in model:
+            print(f"characterise: the model did not pass the one-bit bench in the {range_name} range, {mode} mode",
+                  file=sys.stderr)
+            results[range_name, mode] = (None, None)
+            continue
+        results[range_name, mode] = (transistors, model)
+    figures = compared(results)
     figures["failures"] = failures
     return figures
 

@@ -1,7 +1,9 @@
-decoder block run: a 5 mm bit and a 1 mm bit with their bias chain, each symbol pair at the shortest turnaround
+decoder block run: a 5 mm bit and a 1 mm bit with their assists and bias chain, each symbol pair at the shortest turnaround
 
 .include $ROOT/spice/tl_dec.spice
 .include $ROOT/bench/route.spice
+
+.param assist = 1
 
 * the run stops when the island flags the end; tstop only caps a hung bit
 .param tstop = {400n + (1 - fast) * 600n}
@@ -14,12 +16,14 @@ vvss vss 0 0
 vdrv vdrv 0 {vdd}
 vload vload 0 {vrx}
 
-* reference and range pins
+* reference, range and assist pins
 iiref vdd iref dc 10u
 vfast fast_s 0 {fast * vdd}
 vslow slow_s 0 {(1 - fast) * vdd}
+vassist assist_s 0 {assist * vdd}
 xbfast range_fast fast_s vdrv vss sg13g2_buf_2
 xbslow range_slow slow_s vdrv vss sg13g2_buf_2
+xbassist assist assist_s vdrv vss sg13g2_buf_2
 
 * island a with the acknowledge emulated
 .model islands d_cosim simulation="ivlng" delay=100p sim_args=["decode_islands.vvp"]
@@ -43,6 +47,12 @@ xbdata1 din1 din1_a vdrv vss sg13g2_buf_2
 xbias iref range_fast range_slow vbp wbias_tx vdd vss tl_bias
 xenc5 vbp reqin5 din5 w5_tx vdd vss tl_enc
 xenc1 vbp reqin1 din1 w1_tx vdd vss tl_enc
+
+* assists, each through a 0 V ammeter that reads positive while it sinks
+xassist5 vbp assist reqin5 din5 wa5 vdd vss tl_assist
+xassist1 vbp assist reqin1 din1 wa1 vdd vss tl_assist
+vpulse5 w5_tx wa5 0
+vpulse1 w1_tx wa1 0
 
 * routes
 xrw5 w5_tx w5 vss tl_route len=5
@@ -68,15 +78,18 @@ xlrq1 lrq1 rq1 vload vss sg13g2_inv_1
 xldq1 ldq1 dq1 vload vss sg13g2_inv_1
 
 .option method=gear
-.save v(vdd) v(vrx) v(reqin5) v(din5) v(rq5) v(dq5) v(reqin1) v(din1) v(rq1) v(dq1) v(finished)
+.save v(vdd) v(vrx) v(reqin5) v(din5) v(rq5) v(dq5) v(reqin1) v(din1) v(rq1) v(dq1) v(finished) i(vpulse5) i(vpulse1)
 .tran 20p {tstop} 0 100p
 
 .control
 set num_threads=1
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once an A device is present, which
+* gave about twice the time points; the analog default moved the link latency by under 0.2 %
+set xtrtol=7
 stop when v(finished) > 0.5
 run
 set wr_singlescale
 set wr_vecnames
-wrdata decode.txt v(vdd) v(vrx) v(reqin5) v(din5) v(rq5) v(dq5) v(reqin1) v(din1) v(rq1) v(dq1)
+wrdata decode.txt v(vdd) v(vrx) v(reqin5) v(din5) v(rq5) v(dq5) v(reqin1) v(din1) v(rq1) v(dq1) i(vpulse5) i(vpulse1)
 .endc
 .end

@@ -14,16 +14,24 @@ localparam int ONE_LEVEL = 2;
 localparam int BIAS_LEVEL = 3;
 localparam int TRIP_LOW = 4;
 localparam int TRIP_HIGH = 5;
-localparam int LEVEL_KEYS = 6;
+localparam int ASSIST_SINK = 6;
+localparam int ASSIST_SINK_WIDTH = 7;
+localparam int ASSIST_SOURCE = 8;
+localparam int ASSIST_SOURCE_WIDTH = 9;
+localparam int LEVEL_KEYS = 10;
 
-// latency keys, per range and route
+// latency modes
+localparam int ASSISTED = 0;
+localparam int PLAIN = 1;
+
+// latency keys, per range, mode and route
 localparam int FIRST = 0;     // first0, first1
 localparam int PAIR = 2;      // 00, 01, 10, 11
 localparam int RELEASE = 6;   // release0, release1
 localparam int LATENCY_KEYS = 8;
 
 localparam int LATENCY_BASE = 2 * LEVEL_KEYS;
-localparam int LINK_BASE = LATENCY_BASE + 2 * 2 * LATENCY_KEYS;
+localparam int LINK_BASE = LATENCY_BASE + 2 * 2 * 2 * LATENCY_KEYS;
 localparam int DONE_RISE = LINK_BASE;
 localparam int DONE_FALL = LINK_BASE + 1;
 localparam int ACK_RISE = LINK_BASE + 2;
@@ -44,12 +52,22 @@ function automatic real level(input int range, input int kind);
     return parameter_value[range * LEVEL_KEYS + kind] * 1.0e-6;
 endfunction
 
-function automatic real latency(input int range, input logic long_route, input int kind);
-    return parameter_value[LATENCY_BASE + (2 * range + (long_route ? 0 : 1)) * LATENCY_KEYS + kind];
+// pulse widths are in ns, so they skip the scaling of level
+function automatic real pulse_width(input int range, input int kind);
+    return parameter_value[range * LEVEL_KEYS + kind];
+endfunction
+
+function automatic real latency(input int range, input int mode, input logic long_route, input int kind);
+    return parameter_value[LATENCY_BASE + ((2 * range + mode) * 2 + (long_route ? 0 : 1)) * LATENCY_KEYS + kind];
+endfunction
+
+function automatic logic assist_key(input int index);
+    return index < LATENCY_BASE && index % LEVEL_KEYS >= ASSIST_SINK;
 endfunction
 
 function automatic string key_name(input int index);
     string range;
+    string mode;
     string route;
     int kind;
 
@@ -72,17 +90,22 @@ function automatic string key_name(input int index);
             ONE_LEVEL: return {range, ".one_ua"};
             BIAS_LEVEL: return {range, ".bias_ua"};
             TRIP_LOW: return {range, ".trip_low_ua"};
-            default: return {range, ".trip_high_ua"};
+            TRIP_HIGH: return {range, ".trip_high_ua"};
+            ASSIST_SINK: return {range, ".assist_sink_ua"};
+            ASSIST_SINK_WIDTH: return {range, ".assist_sink_ns"};
+            ASSIST_SOURCE: return {range, ".assist_source_ua"};
+            default: return {range, ".assist_source_ns"};
         endcase
     end
 
-    range = (index - LATENCY_BASE) / (2 * LATENCY_KEYS) == FAST ? "fast" : "slow";
+    range = (index - LATENCY_BASE) / (4 * LATENCY_KEYS) == FAST ? "fast" : "slow";
+    mode = (index - LATENCY_BASE) / (2 * LATENCY_KEYS) % 2 == ASSISTED ? "assist" : "plain";
     route = (index - LATENCY_BASE) / LATENCY_KEYS % 2 == 0 ? "5mm" : "1mm";
     kind = (index - LATENCY_BASE) % LATENCY_KEYS;
     case (kind)
-        FIRST, FIRST + 1: return $sformatf("%s.%s.first%0d_ns", range, route, kind - FIRST);
-        RELEASE, RELEASE + 1: return $sformatf("%s.%s.release%0d_ns", range, route, kind - RELEASE);
-        default: return $sformatf("%s.%s.%0d%0d_ns", range, route, (kind - PAIR) / 2, (kind - PAIR) % 2);
+        FIRST, FIRST + 1: return $sformatf("%s.%s.%s.first%0d_ns", range, mode, route, kind - FIRST);
+        RELEASE, RELEASE + 1: return $sformatf("%s.%s.%s.release%0d_ns", range, mode, route, kind - RELEASE);
+        default: return $sformatf("%s.%s.%s.%0d%0d_ns", range, mode, route, (kind - PAIR) / 2, (kind - PAIR) % 2);
     endcase
 endfunction
 
@@ -208,6 +231,8 @@ task automatic read_parameters;
             $fatal(1, "%m: %s:%0d: negative latency %s", path, line_number, text);
         if (number <= 0.0 && found % LEVEL_KEYS == BIAS_LEVEL && found < LATENCY_BASE)
             $fatal(1, "%m: %s:%0d: bias level %s must be positive", path, line_number, text);
+        if (number < 0.0 && assist_key(found))
+            $fatal(1, "%m: %s:%0d: negative assist pulse %s", path, line_number, text);
         parameter_value[found] = number;
     end
     $fclose(file);

@@ -38,6 +38,18 @@ module tl_rx #(
         return to_fast * to_fast < to_slow * to_slow ? FAST : SLOW;
     endfunction
 
+    // An assist pulse carries the wire past the outer level of its symbol, and the decoder takes
+    // the assisted latencies when it sees that excursion as the symbol arrives. The margin of a
+    // tenth of the idle level keeps rounding of the iref scaling from looking like a pulse.
+    function automatic int mode(input int range, input real current, input logic one);
+        real margin;
+
+        margin = 0.1 * level(range, IDLE_LEVEL) * wbias / level(range, BIAS_LEVEL);
+        if (one)
+            return current > level(range, ONE_LEVEL) * wbias / level(range, BIAS_LEVEL) + margin ? ASSISTED : PLAIN;
+        return current < level(range, ZERO_LEVEL) * wbias / level(range, BIAS_LEVEL) - margin ? ASSISTED : PLAIN;
+    endfunction
+
     initial read_parameters();
 
     // A latency of 0 ns in the file is legal, so Verilator must allow for a #0.
@@ -51,6 +63,7 @@ module tl_rx #(
         logic [1:0] decided = 2'bxx;
         logic previous = 1'b0;
         logic fresh = 1'b1;
+        int mode_seen = PLAIN;
         int range_seen = NO_RANGE;
         int unsigned issued = 0;
         logic [33:0] due;
@@ -86,9 +99,10 @@ module tl_rx #(
                 fresh = 1'b1;
                 delay = 0.0;
             end else if (symbol == IDLE) begin
-                delay = $isunknown(decided) ? 0.0 : latency(range, LONG, RELEASE + decided[0]);
+                delay = $isunknown(decided) ? 0.0 : latency(range, mode_seen, LONG, RELEASE + decided[0]);
             end else begin
-                delay = latency(range, LONG, fresh ? FIRST + symbol[0] : PAIR + 2 * previous + symbol[0]);
+                mode_seen = mode(range, w[bit_index], symbol[0]);
+                delay = latency(range, mode_seen, LONG, fresh ? FIRST + symbol[0] : PAIR + 2 * previous + symbol[0]);
                 previous = symbol[0];
                 fresh = 1'b0;
             end

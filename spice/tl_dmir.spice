@@ -1,30 +1,30 @@
 .subckt tl_dmir w ref ca cb pa pb vrx vss
-* nmos unit 26u/0.5u in four fingers, four per side: 52 um2 a side holds the input pair near
-* 2.1 % at 12 ua and 27 c, the largest share of the 1.5i trip sigma, and the short length keeps
-* gm/id near 20 at 40 to 80 ua for the input node's time constant
+* nmos unit 13u/1u in two fingers, four per side: 52 um2 a side at a lower gm/id than a
+* 0.5 um unit of the same area, and the longer copies gain far less current from their
+* drain voltage, so the cascode gate's own error reaches the trips much less
 * the copies' drains sit below the cascodes in tl_drest, off the comparator nodes
 
 * input diode
-xin1 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xin2 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xin3 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xin4 w w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xin1 w w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xin2 w w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xin3 w w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xin4 w w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
 
 * copy a
-xca1 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xca2 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xca3 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xca4 ca w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xca1 ca w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xca2 ca w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xca3 ca w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xca4 ca w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
 
 * copy b
-xcb1 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xcb2 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xcb3 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xcb4 cb w vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xcb1 cb w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xcb2 cb w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xcb3 cb w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xcb4 cb w vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
 
 * nmos dummies
-xnd1 vss vss vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
-xnd2 vss vss vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+xnd1 vss vss vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
+xnd2 vss vss vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
 
 * pmos unit 16u/4u at 0.25i: gm/id near 15 at 3 ua, and 64 um2 units hold source b against
 * the reference diode near 0.35 %; the low vsg leaves the sources 0.2 v of drain at vrx 1.08 v

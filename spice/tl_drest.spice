@@ -1,8 +1,11 @@
 .subckt tl_drest ca cb pa pb vcn vcp vcla vclb req_out data_out vrx vss
 
 * cascodes; the mirror drains sit below them, so each comparator node carries only small devices
-xcna a vcn ca vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcnb b vcn cb vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+* the copy cascodes are 0.5 um long, because a minimum-length cascode's threshold and length
+* spread moved the copy drains by several mv; both run at the replica's density at their own
+* trip current, and a is wide enough to stay saturated at slow_cold
+xcna a vcn ca vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xcnb b vcn cb vss sg13_lv_nmos w=15u l=0.5u ng=4 ad=2.55p as=3.83p pd=16.36u ps=24.54u
 xcpa a vcp pa vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcpb b vcp pb vrx sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
 

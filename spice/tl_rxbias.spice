@@ -43,31 +43,38 @@ xpmc vcl pm vrx vrx sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=1
 xgcl vcl vcl cl vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xgcu2 cl cl vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* bias legs of 0.25i each
+* bias legs of 0.25i each, the vcp leg into the source cascode replica
 xlm1 pm wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xlm2 pm wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xlp1 vcp wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xlp2 vcp wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* pmos mirror sourcing the nmos-side stacks, half a leg for the copy cascode replica
+* pmos mirror sourcing the nmos-side stacks, half a leg each for the copy cascode replica
+* and the clamp a replica
 xpm pm pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 xpmn vcn pm vrx vrx sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xpma vcla pm vrx vrx sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xpma vcla pm vrx vrx sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* copy cascode gate: a 0.5 um cascode replica over one input unit, both at an eighth of i, so
-* copy a's drain sits at the input diode's own voltage at the 0.5i trip; tl_drest sizes copy b's
-* cascode so that this holds near its own trip current
+* copy cascode gate: a cascode replica over one input unit, both at an eighth of i, so copy a's
+* drain sits at the input diode's own voltage at the 0.5i trip
 * The replica runs at the diode's density at the trip, not at idle, because with ff at 105 c the
 * diode sits below four kt/q and a copy drain only 20 mv higher carries a fifth more current.
-xgcn vcn vcn cn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xgcu cn cn vss vss sg13_lv_nmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=40.38u
+* Its gate offset moves every copy drain, so it has the copy cascodes' length and density.
+xgcn vcn vcn cn vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=0.43p as=0.43p pd=3.18u ps=3.18u
+xgcu cn cn vss vss sg13_lv_nmos w=13u l=1u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u
 
-* source cascode gate
-xgcp vcp vcp vrx vrx sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* source cascode gate: two source units at ref0 under a cascode replica, fed a quarter of i, so
+* the units sit at half their current in triode and the replica, at five times cascode b's
+* density, adds the rest of the sources' drain voltage; it tracks both ranges and every corner
+xgsp1 rp ref0 vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xgsp2 rp ref0 vrx vrx sg13_lv_pmos w=16u l=4u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xgcp vcp vcp rp vrx sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
 
-* clamp a gate: clamp replica at the clamp's idle density over the node a level diode
-xgka vcla vcla la vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xgla la la vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* clamp a gate: node a idles at the threshold of a replica of inverter a with a strong nmos,
+* about 0.1 v under inverter a's own; the nmos replica at the clamp's idle density sets the gate
+xgan la la vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xgap la la vrx vrx sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xgka vcla vcla la vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * clamp b gate: node b idles at the threshold of a replica of inverter b with a weak nmos, which
 * follows inverter b's own threshold over process, supply and temperature about 0.2 v above it;

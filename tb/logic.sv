@@ -62,7 +62,7 @@ module logic_lane #(
 
     tl_tx tx (
         .vdd(vdd), .vss(vss), .iref(iref),
-        .range_fast(range_fast), .range_slow(range_slow),
+        .range_fast(range_fast), .range_slow(range_slow), .assist(1'b1),
         .req_in(req_in), .data_in(data_in), .ack(ack),
         .w(w), .wbias(wbias), .wack(wack)
     );

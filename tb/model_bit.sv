@@ -10,6 +10,7 @@ module model_bit;
     real vss = 0.0;
     logic range_fast;
     logic range_slow;
+    logic assist;
     logic ack;
     logic done;
     logic wack;
@@ -25,7 +26,7 @@ module model_bit;
     wire rx_ack = island_out[0];
 
     tl_tx tx (
-        .vdd, .vss, .iref, .range_fast, .range_slow, .req_in, .data_in({4{data_in}}),
+        .vdd, .vss, .iref, .range_fast, .range_slow, .assist, .req_in, .data_in({4{data_in}}),
         .ack, .w, .wbias, .wack
     );
 
@@ -38,10 +39,14 @@ module model_bit;
 
     initial begin
         int fast;
+        int assisted;
 
         if (!$value$plusargs("fast=%d", fast) || (fast != 0 && fast != 1))
             $fatal(1, "model_bit: give +fast=1 or +fast=0");
+        if (!$value$plusargs("assist=%d", assisted) || (assisted != 0 && assisted != 1))
+            $fatal(1, "model_bit: give +assist=1 or +assist=0");
         {range_fast, range_slow} = fast != 0 ? 2'b10 : 2'b01;
+        assist = assisted != 0;
     end
 
     // wave file in the wrdata form of bench/bit.spice, so bench/bitmeas.py measures both

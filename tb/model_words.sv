@@ -3,7 +3,8 @@
 module model_words;
     // same order as bench/words.txt
     localparam logic [63:0] WORDS = 64'h0364_fd9a_17e8_2bc5;
-    localparam int SENT = 32;
+    localparam int WORDS_PER_PHASE = 16;
+    localparam int SENT = 4 * WORDS_PER_PHASE;
     localparam real T_SETTLE = 500.0;
     localparam real T_SETUP = 0.3;
     localparam real T_REACT = 0.05;
@@ -17,6 +18,7 @@ module model_words;
     real vss = 0.0;
     logic range_fast = 1'b0;
     logic range_slow = 1'b1;
+    logic assist = 1'b1;
     logic req_in = 1'b0;
     logic [3:0] data_in = 4'b0;
     logic rx_ack = 1'b0;
@@ -36,7 +38,7 @@ module model_words;
     logic tick;
 
     tl_tx tx (
-        .vdd, .vss, .iref, .range_fast, .range_slow, .req_in, .data_in,
+        .vdd, .vss, .iref, .range_fast, .range_slow, .assist, .req_in, .data_in,
         .ack, .w, .wbias, .wack
     );
 
@@ -97,22 +99,21 @@ module model_words;
         int count;
 
         for (int index = 0; index < SENT; index++)
-            sent[index] = WORDS[63 - 4 * (index % 16) -: 4];
+            sent[index] = WORDS[63 - 4 * (index % WORDS_PER_PHASE) -: 4];
 
-        // slow range, then fast, each after its settle time
+        // assisted in the slow range, then fast, then plain in the fast range, then slow
         count = 0;
         #(T_SETTLE);
-        while (count < 16 && !timed_out) begin
-            send(sent[count]);
-            count++;
-        end
-        if (!timed_out) begin
-            {range_fast, range_slow} = 2'b10;
-            #(T_SETTLE);
-        end
-        while (count < SENT && !timed_out) begin
-            send(sent[count]);
-            count++;
+        for (int phase = 0; phase < 4 && !timed_out; phase++) begin
+            if (phase == 1 || phase == 3) begin
+                {range_fast, range_slow} = ~{range_fast, range_slow};
+                #(T_SETTLE);
+            end
+            assist = phase < 2;
+            while (count < (phase + 1) * WORDS_PER_PHASE && !timed_out) begin
+                send(sent[count]);
+                count++;
+            end
         end
 
         // a stray word after the last one must show by now

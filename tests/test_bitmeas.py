@@ -87,6 +87,57 @@ def test_hang_counts_every_symbol(tmp_path):
     assert "latency_ns" not in result
 
 
+def excursions(text, tmp_path):
+    wave = tmp_path / "bit.txt"
+    wave.write_text(text)
+    return bitmeas.excursions(bitmeas.read_wave(wave))
+
+
+def test_excursions_known(tmp_path):
+    # symbols 2, 3 and 5 are ones, 0, 1 and 4 zeros
+    result = excursions(bit_wave(overshoot={2: 0.3, 3: 0.1, 5: 0.05, 1: 0.2, 4: 0.45}), tmp_path)
+    assert result["one_excursion_pct"] == pytest.approx(30.0, abs=0.1)
+    assert result["zero_excursion_pct"] == pytest.approx(45.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first,second", [(0.4, 0.15), (0.15, 0.4)])
+def test_excursion_worst_in_both_orders(tmp_path, first, second):
+    result = excursions(bit_wave(overshoot={2: first, 5: second, 1: first, 4: second}), tmp_path)
+    assert result["one_excursion_pct"] == pytest.approx(40.0, abs=0.1)
+    assert result["zero_excursion_pct"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_excursion_in_slow_range_units(tmp_path):
+    result = excursions(bit_wave(inom=12e-6, overshoot={3: 0.25, 0: 0.1}), tmp_path)
+    assert result["one_excursion_pct"] == pytest.approx(25.0, abs=0.1)
+    assert result["zero_excursion_pct"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_excursion_ignores_the_return_to_idle(tmp_path):
+    # each return to idle rings 3I past idle after the request falls
+    result = excursions(bit_wave(), tmp_path)
+    assert result["one_excursion_pct"] == pytest.approx(0.0, abs=0.1)
+    assert result["zero_excursion_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_cycle_known(tmp_path):
+    assert excursions(bit_wave(period=12e-9), tmp_path)["cycle_ns"] == pytest.approx(12.0, abs=0.02)
+
+
+def test_hang_leaves_no_cycle(tmp_path):
+    assert "cycle_ns" not in excursions(bit_wave(stop=3), tmp_path)
+
+
+def test_zero_nominal_current_fails(tmp_path):
+    assert run_script(tmp_path, bit_wave(inom=0.0)).returncode != 0
+
+
+def test_missing_current_fails(tmp_path):
+    lines = bit_wave().splitlines()
+    text = "\n".join(" ".join(line.split()[:-2] + line.split()[-1:]) for line in lines) + "\n"
+    assert run_script(tmp_path, text).returncode != 0
+
+
 def run_script(tmp_path, text):
     wave = tmp_path / "bit.txt"
     wave.write_text(text)
@@ -98,6 +149,8 @@ def test_script_prints_figures(tmp_path):
     out = run_script(tmp_path, bit_wave(latency=LATENCIES))
     assert out.returncode == 0
     assert "latency_ns = 4.5" in out.stdout
+    assert "cycle_ns = 10" in out.stdout
+    assert "one_excursion_pct = 0" in out.stdout
 
 
 def test_garbled_file_fails(tmp_path):

@@ -34,8 +34,8 @@ def route(bit):
     return "5mm" if bit >= 2 else "1mm"
 
 
-def latency(range_name, route_name, kind):
-    return VALUES[f"{range_name}.{route_name}.{kind}_ns"]
+def latency(range_name, route_name, kind, mode="plain"):
+    return VALUES[f"{range_name}.{mode}.{route_name}.{kind}_ns"]
 
 
 def run(command):
@@ -133,21 +133,44 @@ def test_words_fail_under_verilator_when_a_one_decodes_as_idle(words_verilator, 
     assert figures(result.stdout)["failures"] > 0
 
 
-def test_words_fail_without_stopping_when_a_pair_did_not_decode(words, tmp_path):
-    text = replace_line(PARAMS.read_text(), "slow.5mm.01_ns", "slow.5mm.01_ns -1")
+# each mode's words are sent in both ranges, so a pair missing from any one table shows
+@pytest.mark.parametrize("key", ["slow.plain.5mm.01_ns", "fast.plain.1mm.10_ns", "slow.assist.1mm.11_ns",
+                                 "fast.assist.5mm.00_ns"])
+def test_words_fail_without_stopping_when_a_pair_did_not_decode(words, tmp_path, key):
+    text = replace_line(PARAMS.read_text(), key, f"{key} -1")
     result = simulate(words, params_file(tmp_path, text))
     assert result.returncode == 0
     assert figures(result.stdout)["failures"] > 0
 
 
-def test_words_fail_under_verilator_when_a_pair_did_not_decode(words_verilator, tmp_path):
-    text = replace_line(PARAMS.read_text(), "fast.1mm.10_ns", "fast.1mm.10_ns -1")
+@pytest.mark.parametrize("key", ["fast.plain.1mm.10_ns", "slow.assist.5mm.01_ns"])
+def test_words_fail_under_verilator_when_a_pair_did_not_decode(words_verilator, tmp_path, key):
+    text = replace_line(PARAMS.read_text(), key, f"{key} -1")
     result = run([words_verilator, params_file(tmp_path, text)])
     assert result.returncode == 0
     assert figures(result.stdout)["failures"] > 0
 
 
 # parameter file
+
+def test_file_written_by_the_characterisation_reads(words, tmp_path):
+    sys.path.insert(0, str(ROOT / "model"))
+    import characterise
+
+    levels, latencies, delays = {}, {}, {}
+    for key, value in VALUES.items():
+        parts = key.split(".")
+        if len(parts) == 2:
+            levels.setdefault(parts[0], {})[parts[1]] = value
+        elif len(parts) == 4:
+            latencies.setdefault(parts[0], {}).setdefault(parts[1], {}).setdefault(parts[2], {})[parts[3][:-3]] = value
+        elif key != "corner":
+            delays[key] = value
+    path = tmp_path / "written.txt"
+    characterise.write_parameters(path, "tt", levels, latencies, delays)
+    assert read_params(path) == VALUES
+    assert figures(simulate(words, f"+trilink_params={path}").stdout)["failures"] == 0
+
 
 def test_file_with_comments_blank_lines_and_any_order_reads(words, tmp_path):
     lines = [line for line in PARAMS.read_text().splitlines() if line.strip()]
@@ -164,13 +187,17 @@ GARBLED = {
     "no value": lambda text: replace_line(text, "fast.one_ua", "fast.one_ua"),
     "unit after the value": lambda text: replace_line(text, "fast.one_ua", "fast.one_ua 80.2u"),
     "two points": lambda text: replace_line(text, "fast.one_ua", "fast.one_ua 80.2.1"),
-    "word for a number": lambda text: replace_line(text, "slow.5mm.01_ns", "slow.5mm.01_ns fast"),
+    "word for a number": lambda text: replace_line(text, "slow.plain.5mm.01_ns", "slow.plain.5mm.01_ns fast"),
     "bare exponent": lambda text: replace_line(text, "done_rise_ns", "done_rise_ns 3e"),
     "third field": lambda text: replace_line(text, "fast.one_ua", "fast.one_ua 80.2 uA"),
-    "negative latency": lambda text: replace_line(text, "fast.5mm.00_ns", "fast.5mm.00_ns -4.7"),
+    "negative latency": lambda text: replace_line(text, "fast.assist.5mm.00_ns", "fast.assist.5mm.00_ns -4.7"),
     "zero bias": lambda text: replace_line(text, "slow.bias_ua", "slow.bias_ua 0"),
     "not decoded outside the table": lambda text: replace_line(text, "ack_rise_ns", "ack_rise_ns -1"),
-    "negative latency next to the mark": lambda text: replace_line(text, "fast.5mm.00_ns", "fast.5mm.00_ns -1.5"),
+    "negative latency next to the mark": lambda text: replace_line(text, "fast.plain.5mm.00_ns", "fast.plain.5mm.00_ns -1.5"),
+    "key without its mode": lambda text: replace_line(text, "fast.plain.5mm.00_ns", "fast.5mm.00_ns 4.7"),
+    "missing assist pulse": lambda text: replace_line(text, "slow.assist_source_ua", None),
+    "negative assist width": lambda text: replace_line(text, "fast.assist_sink_ns", "fast.assist_sink_ns -0.5"),
+    "negative assist current": lambda text: replace_line(text, "slow.assist_source_ua", "slow.assist_source_ua -21.7"),
 }
 
 
@@ -199,14 +226,21 @@ def test_missing_file_stops_the_run(words, tmp_path):
 
 # one-bit bench
 
+MODES = {1: "assist", 0: "plain"}
+
+
+@pytest.mark.parametrize("assist", [1, 0])
 @pytest.mark.parametrize("fast", [1, 0])
-def test_bit_latency_is_the_table_entry_per_pair(bit, tmp_path, fast):
-    name = RANGES[fast]
-    table = {figure: latency(name, "5mm", kind) for figure, kind in [
+def test_bit_latency_is_the_table_entry_per_pair(bit, tmp_path, fast, assist):
+    name, mode = RANGES[fast], MODES[assist]
+    table = {figure: latency(name, "5mm", kind, mode) for figure, kind in [
         ("lat_first_ns", "first0"), ("lat_00_ns", "00"), ("lat_01_ns", "01"), ("lat_10_ns", "10"), ("lat_11_ns", "11")]}
     assert min(abs(a - b) for a, b in itertools.combinations(table.values(), 2)) > 0.3
+    other = MODES[1 - assist]
+    assert min(abs(entry - latency(name, "5mm", kind, other)) for entry, kind in zip(
+        table.values(), ["first0", "00", "01", "10", "11"])) > 0.3
 
-    result = bit_figures(bit, tmp_path, f"+fast={fast}")
+    result = bit_figures(bit, tmp_path, f"+fast={fast}", f"+assist={assist}")
     assert result["errors"] == 0
     for figure, entry in table.items():
         assert result[figure] == pytest.approx(T_SETUP + entry, abs=1e-3), figure
@@ -221,11 +255,17 @@ def bit_figures(program, folder, *plusargs):
 
 
 def test_bit_without_range_stops(bit, tmp_path):
-    assert_fatal(simulate(bit, f"+trilink_params={PARAMS}", f"+wave={tmp_path / 'wave.txt'}"))
+    assert_fatal(simulate(bit, f"+trilink_params={PARAMS}", "+assist=1", f"+wave={tmp_path / 'wave.txt'}"))
+
+
+@pytest.mark.parametrize("assist", [None, 2])
+def test_bit_without_assist_stops(bit, tmp_path, assist):
+    plusargs = [] if assist is None else [f"+assist={assist}"]
+    assert_fatal(simulate(bit, f"+trilink_params={PARAMS}", "+fast=1", *plusargs, f"+wave={tmp_path / 'wave.txt'}"))
 
 
 def test_bit_without_wave_file_stops(bit):
-    assert_fatal(simulate(bit, f"+trilink_params={PARAMS}", "+fast=1"))
+    assert_fatal(simulate(bit, f"+trilink_params={PARAMS}", "+fast=1", "+assist=1"))
 
 
 # stand-in receiver that answers symbol k of the one-bit bench after the given delays, so that
@@ -288,7 +328,7 @@ def stub_bit(folder, req=REQ_DELAYS, data=None, wrong=(), lost=()):
     stub.write_text(STUB.replace("{delays}", delays).replace("{wrong}", flags(wrong)).replace("{lost}", flags(lost)))
     sources = [ROOT / "tb" / "model_bit.sv", ROOT / "tb" / "bit_islands.sv", MODEL[0], stub]
     program = icarus(folder, "stub_bit", sources, "model_bit")
-    return bit_figures(program, folder, "+fast=1")
+    return bit_figures(program, folder, "+fast=1", "+assist=0")
 
 
 def test_measurement_known_answer(tmp_path):
@@ -325,6 +365,7 @@ module tx_probe;
     logic range_fast;
     logic range_slow;
     logic req_in;
+    logic assist = 1'b0;
     logic [3:0] data_in = 4'b0101;
     logic wack = 1'b0;
     logic ack;
@@ -332,7 +373,7 @@ module tx_probe;
     real wbias;
     int scales [2] = '{10, 25};
 
-    tl_tx tx (.vdd, .vss, .iref, .range_fast, .range_slow, .req_in, .data_in, .ack, .w, .wbias, .wack);
+    tl_tx tx (.vdd, .vss, .iref, .range_fast, .range_slow, .assist, .req_in, .data_in, .ack, .w, .wbias, .wack);
 
     always @(ack) $display("ack %0.4f %b", $realtime, ack);
 
@@ -407,6 +448,90 @@ def test_ack_follows_wack_at_once(tx_levels):
     assert [(time, value) for time, value in tx_levels[1] if time > 0] == [(100.0, "1"), (110.0, "0")]
 
 
+# assist pulses
+
+PULSE_PROBE = """`timescale 1ns / 1ps
+module pulse_probe;
+    real vdd = 1.2;
+    real vss = 0.0;
+    real iref = {iref};
+    logic range_fast = 1'b{fast};
+    logic range_slow = 1'b{slow};
+    logic assist = 1'b1;
+    logic req_in = 1'b0;
+    logic [3:0] data_in = 4'b0101;
+    logic wack = 1'b0;
+    logic ack;
+    real w [3:0];
+    real wbias;
+
+    tl_tx tx (.vdd, .vss, .iref, .range_fast, .range_slow, .assist, .req_in, .data_in, .ack, .w, .wbias, .wack);
+
+    always @(w[0] or w[1]) $display("w %0.4f %g %g", $realtime, w[0], w[1]);
+
+    initial begin
+        #10 req_in = 1'b1;
+        #10 req_in = 1'b0;
+        #10 assist = 1'b0;
+        #1 req_in = 1'b1;
+        #9 req_in = 1'b0;
+        #10 assist = 1'b1;
+        #1 req_in = 1'b1;
+        #0.5 req_in = 1'b0;
+        #8.5 assist = 1'bx;
+        #1 req_in = 1'b1;
+        #9 req_in = 1'b0;
+        #10 $finish;
+    end
+endmodule
+"""
+
+
+def pulse_run(folder, fast, iref):
+    probe = folder / "pulse_probe.sv"
+    probe.write_text(PULSE_PROBE.replace("{iref}", f"{iref}e-6").replace("{fast}", str(fast)).replace("{slow}", str(1 - fast)))
+    result = simulate(icarus(folder, "pulse_probe", [probe, MODEL[0]], "pulse_probe"), f"+trilink_params={PARAMS}")
+    assert result.returncode == 0, result.stdout
+    # the last line at each time, as the two wires update in their own processes
+    shown = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[0] == "w":
+            shown[float(fields[1])] = (float(fields[2]), float(fields[3]))
+    return shown
+
+
+@pytest.mark.parametrize("fast,iref", [(1, 10.0), (0, 25.0)])
+def test_assist_pulses_follow_the_file(tmp_path, fast, iref):
+    name = RANGES[fast]
+    amps = lambda key: VALUES[f"{name}.{key}"] * 1e-6 * iref / 10
+    idle, zero, one = amps("idle_ua"), amps("zero_ua"), amps("one_ua")
+    sink, source = amps("assist_sink_ua"), amps("assist_source_ua")
+    sink_ns, source_ns = VALUES[f"{name}.assist_sink_ns"], VALUES[f"{name}.assist_source_ns"]
+    assert sink_ns > source_ns > 0.5 and sink != source
+    nan = float("nan")
+
+    # bit 0 carries a one and bit 1 a zero: a whole pulse, none with assist low, one cut short by
+    # the request's fall, and an unknown one with assist unknown
+    expected = {
+        0.0: (idle, idle),
+        10.0: (one + source, zero - sink), 10.0 + source_ns: (one, zero - sink), 10.0 + sink_ns: (one, zero),
+        20.0: (idle, idle),
+        31.0: (one, zero), 40.0: (idle, idle),
+        51.0: (one + source, zero - sink), 51.5: (idle, idle),
+        61.0: (nan, nan), 61.0 + source_ns: (one, nan), 61.0 + sink_ns: (one, zero),
+        70.0: (idle, idle),
+    }
+    shown = pulse_run(tmp_path, fast, iref)
+    assert sorted(shown) == pytest.approx(sorted(expected), abs=1e-3)
+    for (_, measured), (_, wanted) in zip(sorted(shown.items()), sorted(expected.items())):
+        for value, target in zip(measured, wanted):
+            if math.isnan(target):
+                assert math.isnan(value)
+            else:
+                assert value == pytest.approx(target, rel=1e-6, abs=1e-15)
+
+
 # receiver
 
 RX_PROBE = """`timescale 1ns / 1ps
@@ -434,8 +559,9 @@ module rx_probe;
 endmodule
 """
 
-# wire current in units of wbias, between the thresholds of both ranges
-RATIO = {"i": 2.0, "0": 0.0, "1": 4.0}
+# wire current in units of wbias, between the thresholds of both ranges; n and p are a zero and a
+# one carried past their levels by an assist pulse
+RATIO = {"i": 2.0, "0": 0.0, "1": 4.0, "n": -2.0, "p": 6.0}
 
 
 def rx_run(folder, steps):
@@ -499,6 +625,35 @@ def test_latency_per_symbol_route_and_release(tmp_path, fast):
         assert_changes(bit_changes(events, bit), expected)
 
 
+@pytest.mark.parametrize("fast", [1, 0])
+def test_excursion_picks_the_assisted_table_per_symbol(tmp_path, fast):
+    name = RANGES[fast]
+    bias = VALUES[f"{name}.bias_ua"]
+    sequence = ["n", "i", "1", "i", "p", "i", "0", "i"]
+    # each release takes the mode of the symbol that it ends
+    modes = ["assist", "assist", "plain", "plain", "assist", "assist", "plain", "plain"]
+    steps = [(0.0, bias, "iiii", None)] + [(100.0 * (k + 1), bias, symbol * 4, None) for k, symbol in enumerate(sequence)]
+    events = rx_run(tmp_path, steps)
+
+    kinds = ["first0", "release0", "01", "release1", "11", "release1", "10", "release0"]
+    pairs = {"n": "10", "0": "10", "p": "11", "1": "11", "i": "00"}
+    for bit in range(4):
+        expected = [(100.0 * (k + 1) + latency(name, route(bit), kind, mode), pairs[symbol])
+                    for k, (kind, symbol, mode) in enumerate(zip(kinds, sequence, modes))]
+        assert_changes(bit_changes(events, bit), expected)
+
+
+def test_end_of_a_pulse_keeps_the_decision(tmp_path):
+    bias = VALUES["fast.bias_ua"]
+    assert VALUES["fast.assist.1mm.first0_ns"] > 1.0
+    steps = [(0.0, bias, "iiii", None), (100.0, bias, "nnnn", None), (101.0, bias, "0000", None),
+             (200.0, bias, "iiii", None)]
+    events = rx_run(tmp_path, steps)
+    for bit in range(4):
+        assert_changes(bit_changes(events, bit), [(100.0 + latency("fast", route(bit), "first0", "assist"), "10"),
+                                                  (200.0 + latency("fast", route(bit), "release0", "assist"), "00")])
+
+
 def test_range_found_from_wbias(tmp_path):
     fast, slow = VALUES["fast.bias_ua"], VALUES["slow.bias_ua"]
     # 10 uA is nearer the slow bias on a log scale, 12 uA nearer the fast one although nearer slow on a linear one
@@ -530,7 +685,7 @@ def test_unknown_wire_current_decodes_as_x(tmp_path):
 
 def test_newer_decision_cancels_a_pending_one(tmp_path):
     bias = VALUES["fast.bias_ua"]
-    assert VALUES["fast.1mm.first0_ns"] > 2.0
+    assert VALUES["fast.plain.1mm.first0_ns"] > 2.0
     events = rx_run(tmp_path, [(0.0, bias, "iiii", None), (100.0, bias, "0000", None), (102.0, bias, "iiii", None)])
     for bit in range(4):
         assert bit_changes(events, bit) == []

@@ -49,6 +49,12 @@ def test_ramp_ratios_known(tmp_path):
     assert result["t_settle_ns"] == pytest.approx(500.0, abs=0.5)
 
 
+def test_release_ratio_read_before_a_sink_pulse(tmp_path):
+    result = figures(range_wave(peaks=PEAKS, sink_dip=True), tmp_path)
+    assert result["errors"] == 0
+    assert result["ratio_release"] == pytest.approx(1.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("fast,slow", [(1.3, 1.1), (1.1, 1.3)])
 def test_worst_peak_in_either_ramp(tmp_path, fast, slow):
     peaks = {"to_fast": [(50e-9, fast)], "to_slow": [(50e-9, slow)]}

@@ -1,21 +1,49 @@
 """Synthetic waveforms with known answers for the characterisation tests."""
 
-from linkwaves import Trace, render
+from linkwaves import EDGE, Trace, render
 
 DECODE_SYMBOLS = (0, 0, 1, 1, 0, 1, 1)
-DECODE_NAMES = ["time", "vdd", "vrx", "reqin5", "din5", "rq5", "dq5", "reqin1", "din1", "rq1", "dq1"]
+DECODE_NAMES = ["time", "vdd", "vrx", "reqin5", "din5", "rq5", "dq5", "reqin1", "din1", "rq1", "dq1",
+                "i(vpulse5)", "i(vpulse1)"]
+SINK = (80e-6, 1.5e-9)
+SOURCE = (70e-6, 1.0e-9)
+SHORT_PULSE = (10e-6, 0.5e-9)
+
+
+class Current(Trace):
+    """A trace that steps to any value, in amperes."""
+
+    def __init__(self):
+        super().__init__(1.0)
+
+    def step(self, when, value):
+        last = self.points[-1][1]
+        self.points.append((when, last))
+        self.points.append((when + EDGE, value))
+
+
+def pulse(trace, start, amps, width):
+    """A trapezoid of amps with EDGE ramps, whose charge is amps * width."""
+    trace.step(start, amps)
+    trace.step(start + width, 0.0)
 CTREE_NAMES = ["time", "vdd", "vrx", "r0", "done", "rx_ack", "ack"]
 
 
-def decode_wave(latency=None, release=None, wrong=(), stop=len(DECODE_SYMBOLS), period=20e-9, width=10e-9):
+def decode_wave(latency=None, release=None, wrong=(), stop=len(DECODE_SYMBOLS), period=20e-9, width=10e-9,
+                pulses=None, assist=True):
     """latency[k] and release[k]: req_in edge to the later output edge of symbol k of the 5 mm bit, in s.
 
     The 1 mm bit runs the same symbols with every delay 1 ns. data_out leads req_out by 0.2 ns.
     A symbol in wrong is decoded as the other value; the bit stops after stop symbols.
+    With assist, each symbol of the 5 mm bit has a pulse 0.1 ns after req_in, pulses[k] = (A, s)
+    or else SINK on a zero and SOURCE on a one, read positive while sinking; the 1 mm bit's
+    pulses are all SHORT_PULSE.
     """
     latency = latency or {}
     release = release or {}
-    traces = {name: Trace(1.2) for name in DECODE_NAMES[3:]}
+    pulses = pulses or {}
+    traces = {name: Trace(1.2) for name in DECODE_NAMES[3:11]}
+    traces.update({name: Current() for name in DECODE_NAMES[11:]})
     for suffix, short in (("5", False), ("1", True)):
         for index, symbol in enumerate(DECODE_SYMBOLS[:stop]):
             rise = 20e-9 + index * period
@@ -24,6 +52,9 @@ def decode_wave(latency=None, release=None, wrong=(), stop=len(DECODE_SYMBOLS), 
             down = 1e-9 if short else release.get(index, 2e-9)
             traces[f"din{suffix}"].set(rise - 0.3e-9, symbol)
             traces[f"reqin{suffix}"].set(rise, True)
+            if assist:
+                amps, length = SHORT_PULSE if short else pulses.get(index, SOURCE if symbol else SINK)
+                pulse(traces[f"i(vpulse{suffix})"], rise + 0.1e-9, -amps if symbol else amps, length)
             traces[f"rq{suffix}"].set(rise + up, True)
             if symbol ^ (index in wrong and not short):
                 traces[f"dq{suffix}"].set(rise + up - 0.2e-9, True)

@@ -25,9 +25,10 @@ class Current:
 
 
 def range_wave(peaks=None, before=None, wrong=(), lost=(), extra=(), stop=len(SYMBOLS), early_done=None,
-               held_done=False, leg_sign=1.0, wire_sign=1.0, vdd=1.2, vrx=1.2):
+               held_done=False, leg_sign=1.0, wire_sign=1.0, sink_dip=False, vdd=1.2, vrx=1.2):
     """peaks[ramp]: (delay after the range edge, wire-to-threshold ratio) points in that ramp;
-    before[ramp]: a ratio 10 ns ahead of the edge, outside the ramp."""
+    before[ramp]: a ratio 10 ns ahead of the edge, outside the ramp; sink_dip: the first symbol
+    starts at the release and the assist pulls the wire below zero 0.6 ns later."""
     peaks = peaks or {}
     before = before or {}
     traces = {name: Trace(vdd if name in ("v(range_slow)", "v(range_fast)", "v(reqin)", "v(din)") else vrx)
@@ -74,6 +75,8 @@ def range_wave(peaks=None, before=None, wrong=(), lost=(), extra=(), stop=len(SY
         request = t0 + 0.3e-9
         traces["v(reqin)"].set(request, True)
         idle(request, level)
+        if sink_dip and index == 0:
+            wire.add(request + 0.6e-9, -wire_sign * level * 0.05)
         wire.add(request + 2e-9, wire_sign * level * 2 * symbol)
         leg.add(request + 2e-9, leg_sign * level / 2)
         valid = request + 10e-9
