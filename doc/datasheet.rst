@@ -54,6 +54,125 @@ no later than req_out, so done never rises on a stale data bit. data_out holds u
 which cannot happen before rx_ack has risen, so island B must raise rx_ack only after it has captured
 the word, and lower it only after it has seen done low.
 
+Each bit of tl_tx has a charge assist, tl_assist, beside its encoder at the encoder end of the
+route. With assist high, the rise of req_in starts a pulse that drives the route towards the new
+level. A change from idle towards zero (data_in low) gets a sink pulse, and a change towards one
+(data_in high) a source pulse. The fall of req_in, a change towards idle, gets none and resets the
+cell. Both pulse currents are legs mirrored from vbp, so they follow I in both ranges. The sink
+carries 2.5I, one leg more than the 2I source, because a zero after a one is the slowest pair. The
+width is set by gate delays in a two-stage chain whose stages are charged by I/4 legs, so it scales
+as 1/I and the pulse charge is about the same in both ranges. With assist high each cell draws a
+static I/2 for its sink mirror, and with assist low it draws nothing.
+
+.. list-table:: tl_assist on a 5 mm route, assist bench, signoff run of commit 5e65e1c (schematic)
+   :header-rows: 1
+
+   * - Change
+     - Pulse
+     - Current
+     - Width, fast range
+     - Width, slow range
+     - Charge, both ranges
+   * - idle to zero
+     - sink
+     - 2.5I
+     - 1.24 to 1.75 ns
+     - 3.76 to 5.27 ns
+     - 137 to 211 fC
+   * - idle to one
+     - source
+     - 2I
+     - 1.16 to 1.62 ns
+     - 3.56 to 5.03 ns
+     - 116 to 148 fC
+   * - zero or one to idle
+     - none
+     -
+     -
+     -
+     -
+
+The pulse is measured at the encoder end of the route at every corner. Its width is the time for
+which the pulse current exceeds I. The static current per cell is 20.4 to 20.6 uA in the fast range
+and 6.0 to 6.2 uA in the slow range.
+
+One pulse size serves both route lengths. A 5 mm bit needs the charge of about 0.9 pF of input
+gates and 262.7 fF/mm of route, and a 1 mm bit about half as much, so on 1 mm the pulse drives the
+wire further past its level. Every symbol still decodes, and the handshake cycle on 1 mm stays
+shorter than on 5 mm.
+
+.. list-table:: one bit with the assist, 5 mm against 1 mm
+   :header-rows: 1
+
+   * - Corner and range
+     - Route
+     - Worst latency
+     - Wire excursion past the one and zero levels
+     - Handshake cycle
+     - Run
+   * - slow_hot, fast
+     - 5 mm
+     - 4.06 ns
+     - 28.7%, 28.1% of I
+     - 19.01 ns
+     - signoff run, bit
+   * - slow_hot, fast
+     - 1 mm
+     - 2.33 ns
+     - 244%, 202% of I
+     - 15.16 ns
+     - by hand, bit
+   * - slow_hot, slow
+     - 5 mm
+     - 6.09 ns
+     - 99.8%, 43.9% of I
+     - 31.46 ns
+     - signoff run, bit
+   * - slow_hot, slow
+     - 1 mm
+     - 3.85 ns
+     - 475%, 221% of I
+     - 25.41 ns
+     - by hand, bit
+   * - fast_cold, fast
+     - 5 mm
+     - 1.98 ns
+     - 135.8%, 90.4% of I
+     - 11.24 ns
+     - signoff run, bit
+   * - fast_cold, fast
+     - 1 mm
+     - 1.47 ns
+     - 528%, 307% of I
+     - 9.64 ns
+     - by hand, bit
+   * - fast_cold, slow
+     - 5 mm
+     - 3.64 ns
+     - 232.4%, 125.3% of I
+     - 23.57 ns
+     - signoff run, bit
+   * - fast_cold, slow
+     - 1 mm
+     - 2.77 ns
+     - 1089%, 508% of I
+     - 19.74 ns
+     - by hand, bit
+
+Every run is the one-bit bench (bench/bit.spice) with the extracted array. The 1 mm runs were made
+by hand with ``signoff sim`` on a copy of the bench with its route set to 1 mm, on this commit's
+design, and lost no symbol. The
+excursion is the decoder input current's largest departure past the symbol's level, in % of I, and a
+negative figure means that the level is not reached before req_in falls.
+
+With assist low the link runs on the encoder's levels alone (the plain link). Its fast-range latency
+is at most 9 ns, held by the row latency_fast_plain, and its worst pair on the one-bit bench takes
+8.59 ns at slow_hot (by hand). The slow range of the plain link is run on the one-bit bench only,
+where its worst pair takes 11.59 ns at tt, 12.95 ns at slow_cold, 15.61 ns at slow_hot and 9.85 ns
+at fast_cold (the model command's one-bit runs, signoff run of commit 5e65e1c, extracted array).
+The plain link draws 1.325 mA at tt in the fast range, against 1.462 mA with the assist (link
+bench, signoff run of commit 5e65e1c).
+
 Pins
 ----
 
@@ -72,6 +191,9 @@ Pins
    * - range_fast, range_slow
      - in
      - one-hot range select, changed only while the link is idle
+   * - assist
+     - in
+     - charge assist, high in normal use (low gives the plain link, with its own figures)
    * - req_in, data_in[3:0]
      - in
      - four-phase request and bundled data
@@ -118,7 +240,8 @@ Timing
 ------
 
 Every figure below is the worst over the word sequence at the shortest turnaround, from transistor
-runs with the extracted tl_dmir array and every other cell as schematic.
+runs with the extracted tl_dmir array and every other cell as schematic, in the signoff run of commit
+5e65e1c. The assist is high unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -130,74 +253,136 @@ runs with the extracted tl_dmir array and every other cell as schematic.
      - fast_cold
      - Run
    * - latency, fast range (limit 6 ns)
-     - 5.28 ns
-     - 5.87 ns
-     - 7.15 ns
-     - 4.58 ns
+     - 2.59 ns
+     - 3.15 ns
+     - 4.18 ns
+     - 2.00 ns
      - link
    * - latency, slow range (limit 20 ns)
-     - 14.34 ns
-     - 13.61 ns
-     - 17.27 ns
-     - 12.77 ns
+     - 4.35 ns
+     - 4.98 ns
+     - 6.11 ns
+     - 3.62 ns
      - link
    * - handshake cycle, fast range
-     - 14.8 ns
-     - 18.4 ns
-     - 21.0 ns
-     - 11.6 ns
+     - 14.33 ns
+     - 18.71 ns
+     - 19.42 ns
+     - 11.60 ns
      - link
    * - handshake cycle, slow range
-     - 28.1 ns
-     - 30.5 ns
-     - 35.9 ns
-     - 24.1 ns
+     - 27.62 ns
+     - 35.24 ns
+     - 32.58 ns
+     - 24.32 ns
      - link
-   * - return to idle over 5 mm, req_in fall to req_out fall, fast range
-     - 6.54 ns
-     - 7.89 ns
-     - 8.79 ns
-     - 5.21 ns
-     - decoder block run
-   * - the same, slow range
-     - 12.88 ns
-     - 14.02 ns
-     - 16.09 ns
-     - 10.90 ns
-     - decoder block run
-   * - done after the last req_out edge, rise and fall
-     - 0.21, 0.22 ns
-     - 0.33, 0.36 ns
-     - 0.33, 0.34 ns
-     - 0.15, 0.15 ns
-     - ctree
-   * - ack after rx_ack, rise and fall
-     - 1.08, 1.03 ns
-     - 1.65, 1.61 ns
-     - 1.91, 1.83 ns
-     - 0.63, 0.61 ns
-     - ctree
+   * - latency, fast range, vdd 1.08 V and vrx 1.32 V
+     - 2.70 ns
+     - 2.88 ns
+     - 4.05 ns
+     - 2.11 ns
+     - link
+   * - latency, fast range, vdd 1.32 V and vrx 1.08 V
+     - 2.69 ns
+     - 2.99 ns
+     - 4.14 ns
+     - 2.10 ns
+     - link
+   * - latency, slow range, vdd 1.08 V and vrx 1.32 V
+     - 4.44 ns
+     - 4.25 ns
+     - 6.03 ns
+     - 3.64 ns
+     - link
+   * - latency, slow range, vdd 1.32 V and vrx 1.08 V
+     - 4.40 ns
+     - 4.89 ns
+     - 6.03 ns
+     - 3.52 ns
+     - link
+   * - latency, fast range, assist low (limit 9 ns)
+     - 5.75 ns
+     - 7.09 ns
+     - 8.63 ns
+     - 4.57 ns
+     - link
+   * - handshake cycle, fast range, assist low
+     - 15.30 ns
+     - 19.68 ns
+     - 22.34 ns
+     - 11.72 ns
+     - link
 
-The link rows come from bench/link.spice (16 words, bits 0 and 1 on 1 mm, bits 2 and 3 on 5 mm, kit
-drivers and loads) and the others from the block runs of the model command, all in the signoff run of commit 20badca.
-t_su, from data_in to req_in at the encoder pins, must be at least 0.3 ns, and the benches use
-exactly 0.3 ns. The handshake cycle is that of islands that answer within 0.05 ns. A clocked island
-adds its synchroniser and register delays on each side.
+The link runs use bench/link.spice (16 words, bits 0 and 1 on 1 mm, bits 2 and 3 on 5 mm, kit
+drivers and loads). t_su, from data_in to req_in at the encoder pins, must be at least 0.3 ns, and
+the benches use exactly 0.3 ns. The handshake cycle is that of islands that answer within 0.05 ns. A
+clocked island adds its synchroniser and register delays on each side.
 
-The latency counts from the word's presentation at the encoder pins (t_su before req_in) to the later
-of req_out and data_out of a 5 mm bit. The worst pair at every corner is a zero after a one, because
-the input node then discharges through the input diode alone.
+The latency counts from the word's presentation at the encoder pins (t_su before req_in) to the
+later of req_out and data_out of a 5 mm bit. The worst pair is a zero after a one at every corner
+with the assist, and at slow_hot without it. Without the assist the input node and its route are
+discharged by the input diode alone, and with it the sink pulse removes most of that charge.
+
+.. list-table:: one 5 mm bit at slow_hot, extracted array
+   :header-rows: 1
+
+   * - Figure
+     - Fast range, assist high
+     - Fast range, assist low
+     - Slow range, assist high
+     - Slow range, assist low
+   * - zero after a settled idle
+     - 3.95 ns
+     - 8.32 ns
+     - 5.87 ns
+     - 14.68 ns
+   * - zero after zero
+     - 3.70 ns
+     - 7.73 ns
+     - 5.36 ns
+     - 12.17 ns
+   * - one after zero
+     - 3.74 ns
+     - 6.61 ns
+     - 5.25 ns
+     - 12.72 ns
+   * - zero after one
+     - 4.06 ns
+     - 8.59 ns
+     - 6.09 ns
+     - 15.61 ns
+   * - one after one
+     - 3.33 ns
+     - 5.80 ns
+     - 4.38 ns
+     - 9.70 ns
+   * - wire excursion past the one and zero levels
+     - 28.7%, 28.1% of I
+     - -7.0%, -17.3% of I
+     - 99.8%, 43.9% of I
+     - -10.9%, -24.1% of I
+   * - handshake cycle
+     - 19.01 ns
+     - 21.97 ns
+     - 31.46 ns
+     - 32.96 ns
+
+The assisted columns come from the bit bench of the signoff run of commit 5e65e1c, and the plain
+columns from the same bench run by hand (``signoff sim signoff/trilink.toml bit --corner slow_hot
+--at fast=1,0 --at assist=0``). Without the assist the wire never passes a level within a symbol.
 
 Range and start-up
 ------------------
 
 The range pins change only while the link is idle. tl_bias lags the wire current as much as the
-thresholds, so the wire-to-threshold ratio stays within 0.75 to 1.25 at slow_hot during a change,
-and a word may follow t_settle = 500 ns after the change. Both pins low give a third of the slow
-current, so a start from reset ramps like a range change. tl_tx_ctrl drives range_slow from reset
-onwards, so the pins are one-hot except while island A is held in reset. Island B must leave reset at
-least t_settle after the bias is up. With both pins high both ranges add (52 uA), a code that
-decodes but is not used.
+thresholds, so the wire-to-threshold ratio stays within 0.85 to 1.15 at slow_hot during a change,
+and a word may follow t_settle = 500 ns after the change. The ratio spans 0.80 to 1.21 at tt, 0.76
+to 1.28 at slow_cold and 0.78 to 1.26 at fast_cold, and every symbol decodes at every corner
+(rangeswitch bench, signoff run of commit 5e65e1c, extracted array). Both pins low give a third of
+the slow current, so a start from reset ramps like a range change. tl_tx_ctrl drives range_slow from
+reset onwards, so the pins are one-hot except while island A is held in reset. Island B must leave
+reset at least t_settle after the bias is up. With both pins high both ranges add (52 uA), a code
+that decodes but is not used.
 
 Controllers
 -----------
@@ -234,7 +419,8 @@ data_in is presented on the clock edge that takes the word, and req_in rises on 
 t_su is one clock period. req_in falls once the synchronised ack is high, and word_ready returns once
 it is low. A change of fast is taken only while the link is idle, moves both range pins on one edge
 and restarts the settle count (SETTLE_CYCLES, 250 clocks at 500 MHz, t_settle). No word is accepted
-before the count has run out, after reset too.
+before the count has run out, after reset too. tl_tx_ctrl does not drive assist, which the logic
+bench ties high.
 
 .. list-table:: tl_rx_ctrl
    :header-rows: 1
@@ -272,7 +458,7 @@ a 2.0 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, and
 to their first synchroniser stage only, and data_out a 2.0 ns maximum delay, because it is stable for
 the two synchroniser clocks before it is captured.
 
-.. list-table:: flow results, the signoff run of commit 20badca
+.. list-table:: flow results, the signoff run of commit 5e65e1c
    :header-rows: 1
 
    * - Controller
@@ -296,67 +482,83 @@ repeated or garbled entry. tl_rx takes the parameter LONG_ROUTE (4'b1100 by defa
 the bits on 5 mm routes.
 
 The encoder steers its 1x leg to the wire at idle and its 2x leg in a one, with the levels of the
-file scaled by iref/10 uA. Each decoder compares its wire current with the file's trip currents scaled
-by wbias, and finds the range from wbias. A symbol reaches req_out and data_out after the latency of
-its pair of successive symbols on its route, the first symbol after reset or a range change after
-the settled-idle latency, and the return to idle after the release time of the symbol that ends. done
-and wack are C-elements with the rise and fall delays of the completion tree and of the acknowledge
-path, the latter taken to island A's end of the route.
+file scaled by iref/10 uA. With assist high, the rise of req_in adds the assist pulse to each wire,
+a sink in a zero and a source in a one, of the file's peak current (scaled like the levels) for the
+file's width, and the pulse ends early if req_in or assist falls. An unknown assist pin makes the
+wire unknown for the width of the pulse. Each decoder compares its wire current with the file's trip
+currents scaled by wbias, and finds the range from wbias. A symbol reaches req_out and data_out
+after the latency of its pair of successive symbols on its route, the first symbol after reset or a
+range change after the settled-idle latency, and the return to idle after the release time of the
+symbol that ends. Each latency comes from the assisted table when the wire current, as the symbol
+arrives, lies past the symbol's level by more than a tenth of the idle level, and from the plain
+table otherwise, and a release takes the table of the symbol that it ends. done and wack are
+C-elements with the rise and fall delays of the completion tree and of the acknowledge path, the
+latter taken to island A's end of the route.
 
 The parameter files are written by model/characterise.py, the command bench ``model`` of
-signoff/trilink.toml, from block runs at each corner: tl_enc's levels over a 5 mm route (bench/enc.spice),
-the trip currents with the whole bias chain (bench/trip.spice), the completion tree with the
-acknowledge path (bench/ctree.spice), and a 5 mm and a 1 mm bit with the route and tl_dec
-(model/decode.spice), whose island emulates the acknowledge by the ctree run's delays so that every
-pair is taken at the one-bit bench's shortest turnaround. The same command then runs the one-bit
-transistor bench and the model at that corner, and the model's self-checking bench (all 16 words in
-both ranges) under Icarus Verilog and Verilator. model/params/ holds the files of the four corners
-from the signoff run of commit 20badca, copied by ``make params``.
+signoff/trilink.toml, from block runs at each corner: tl_enc's levels over a 5 mm route
+(bench/enc.spice), the trip currents with the whole bias chain (bench/trip.spice), the completion
+tree with the acknowledge path (bench/ctree.spice), and a 5 mm and a 1 mm bit with the route,
+tl_assist and tl_dec (model/decode.spice), whose island emulates the acknowledge by the ctree run's
+delays so that every pair is taken at the one-bit bench's shortest turnaround. The decoder run is
+made with the assist on and off in both ranges. The pulse is read from an ammeter in the 5 mm bit's
+assist. Its current is the median peak over the symbols of its kind, and its width is the median
+charge over that peak. The same command then runs the one-bit transistor bench and the model at that
+corner with the assist on in the fast range and off in the slow range, and the model's self-checking
+bench (all 16 words in both ranges with the assist on, then again with it off) under Icarus Verilog
+and Verilator. The assisted slow range and the plain fast range are not compared, to keep a run
+short (207 CPU s at slow_cold, the slowest corner). model/params/ holds the files of the four
+corners, each written by model/characterise.py.
 
 The model does not draw supply current, carries no mismatch or noise, steps the levels at a range
 change instead of ramping them, and uses the shortest-turnaround latency whatever the turnaround, so
 that a slower island sees the model up to a few percent slow.
 
-.. list-table:: model against the one-bit transistor bench, the signoff run of commit 20badca
+.. list-table:: model against the one-bit transistor bench, the signoff run of commit 5e65e1c
    :header-rows: 1
 
    * - Corner
-     - Worst latency, fast range, transistors and model
-     - Worst latency, slow range, transistors and model
-     - Largest error over every pair (limit 15%)
+     - Worst latency, fast range with the assist, transistors and model
+     - Worst latency, slow range without the assist, transistors and model
+     - Largest error over every pair, fast and slow range (limit 15%)
      - Self-checking bench failures
    * - tt
-     - 5.29, 5.31 ns
-     - 14.37, 14.40 ns
-     - 1.42%
+     - 2.53, 2.51 ns
+     - 11.59, 11.63 ns
+     - 1.33%, 2.68%
      - 0
    * - slow_cold
-     - 5.86, 5.82 ns
-     - 13.62, 13.63 ns
-     - 1.59%
+     - 3.05, 3.02 ns
+     - 12.95, 12.97 ns
+     - 1.37%, 2.67%
      - 0
    * - slow_hot
-     - 7.16, 7.15 ns
-     - 17.35, 17.36 ns
-     - 1.67%
+     - 4.06, 3.99 ns
+     - 15.61, 15.69 ns
+     - 2.17%, 3.36%
      - 0
    * - fast_cold
-     - 4.58, 4.54 ns
-     - 12.80, 12.86 ns
-     - 1.33%
+     - 1.98, 1.95 ns
+     - 9.85, 9.96 ns
+     - 1.80%, 2.21%
      - 0
 
 The error is taken over the first symbol and the four pairs of successive symbols of the one-bit
-bench (bench/bit.spice), in both ranges. The self-checking bench (tb/model_words.sv) sends all 16
-words in the slow range and then in the fast range and checks each one received, under Icarus Verilog
-and under Verilator.
+bench (bench/bit.spice), in each range and mode that is compared. The self-checking bench
+(tb/model_words.sv) sends all 16 words with the assist on in the slow range and then in the fast
+range, and again with it off in the fast range and then in the slow range, and checks each one
+received, under Icarus Verilog and under Verilator.
 
 Specification
 -------------
 
 Every row is held at every corner of signoff/trilink.limits.toml unless the corner column names
-fewer. "extracted array" means the extracted tl_dmir with every other cell as schematic. All figures
-come from the signoff run of commit 20badca (``make test``), and the run column names its bench.
+fewer. "extracted array" means the extracted tl_dmir with every other cell as schematic, and
+"schematic" a bench that holds no decoder. Every figure comes from the signoff run of commit 5e65e1c
+(``make test``), which met every row, and the run column names its bench. The one exception is
+dmir_copy_error, from a run of signoff/tl_dmir.toml on the same array made apart from that run.
+The assist is high in every transistor row except latency_fast_plain and the slow range of
+model_latency, and model_bench runs the model in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -381,49 +583,55 @@ come from the signoff run of commit 20badca (``make test``), and the run column 
      - link
    * - latency_fast
      - 6 ns
-     - 7.15 ns, unmet
+     - 4.18 ns
      - slow_hot (worst)
      - extracted array
      - link
    * - latency_slow
      - 20 ns
-     - 17.27 ns
+     - 6.11 ns
+     - slow_hot (worst)
+     - extracted array
+     - link
+   * - latency_fast_plain (own row)
+     - 9 ns
+     - 8.63 ns (assist low)
      - slow_hot (worst)
      - extracted array
      - link
    * - supply_fast
      - 2.4 mA
-     - 1.301 mA
+     - 1.462 mA (1.325 mA with the assist low)
      - tt
      - extracted array
      - link
    * - supply_slow
      - 0.8 mA
-     - 0.512 mA
+     - 0.599 mA
      - tt
      - extracted array
      - link
    * - threshold_low_sigma
      - 4% of I
-     - 1.54% of I (30 samples, slow range)
+     - 2.04% of I, 1.79 to 2.37% at 95% (100 samples, slow range)
      - tt
      - extracted array
      - trip
    * - threshold_high_sigma
      - 4% of I
-     - 3.55% of I (30 samples, slow range)
+     - 3.16% of I, 2.77 to 3.67% at 95% (100 samples, slow range)
      - tt
      - extracted array
      - trip
    * - threshold_low_sigma_stretch
      - 2.5% of I
-     - 1.54% of I
+     - 2.04% of I
      - tt
      - extracted array
      - trip
    * - threshold_high_sigma_stretch
      - 2.5% of I
-     - 3.55% of I, unmet (stretch, gates nothing)
+     - 3.16% of I, missed (stretch, gates nothing)
      - tt
      - extracted array
      - trip
@@ -441,7 +649,7 @@ come from the signoff run of commit 20badca (``make test``), and the run column 
      - link
    * - model_latency
      - 15%
-     - 1.67% (worst)
+     - 3.36% (worst)
      - slow_hot (worst)
      - model against extracted array
      - model
@@ -493,6 +701,12 @@ come from the signoff run of commit 20badca (``make test``), and the run column 
      - every corner
      - extracted array
      - bit
+   * - bit_latency_fast_hot (own row)
+     - 6 ns
+     - 5.23 ns (fast range)
+     - ff, 105 C, 1.32 V, slow route
+     - extracted array
+     - bit
    * - rangeswitch_words (own row)
      - 0 symbols
      - 0
@@ -507,26 +721,44 @@ come from the signoff run of commit 20badca (``make test``), and the run column 
      - coupling
    * - threshold_low_window (own row)
      - 40 to 60% of I
-     - 47.0 to 49.0% of I
+     - 44.9 to 49.1% of I
      - every corner, both ranges
      - extracted array
      - trip
    * - threshold_high_window (own row)
      - 135 to 165% of I
-     - 146.5 to 151.3% of I
+     - 145.0 to 150.1% of I
      - every corner, both ranges
      - extracted array
      - trip
    * - threshold_low_window_fast_hot (own row)
      - 40 to 60% of I
-     - 41.4% (slow range) and 47.9% (fast range)
+     - 45.1% (slow range) and 46.4% (fast range)
      - ff, 105 C, 1.08 V
      - extracted array
      - trip
    * - threshold_high_window_fast_hot (own row)
      - 135 to 165% of I
-     - 151.4% and 152.6%
+     - 151.9% (slow range) and 148.5% (fast range)
      - ff, 105 C, 1.08 V
+     - extracted array
+     - trip
+   * - assist_sink_charge (own row)
+     - 100 to 260 fC
+     - 137 to 211 fC
+     - every corner, both ranges
+     - schematic
+     - assist
+   * - assist_source_charge (own row)
+     - 85 to 210 fC
+     - 116 to 148 fC
+     - every corner, both ranges
+     - schematic
+     - assist
+   * - cascode margin, least of the four decoder cascodes (figure, no row)
+     - none
+     - 27 mV (copy A, fast range)
+     - slow_cold (least)
      - extracted array
      - trip
    * - tl_dmir: dmir_copy_error (own row)
@@ -536,17 +768,42 @@ come from the signoff run of commit 20badca (``make test``), and the run column 
      - extracted array
      - dmir, signoff/tl_dmir.toml
 
+The trip bench gives each decoder cascode's margin as its Vds less the PSP model's vdss at idle.
+The least of the four, always in the fast range, is 146 mV at tt, 27 mV at slow_cold, 47 mV at
+slow_hot, 205 mV at fast_cold and 31 mV with fast transistors at 105 C and 1.08 V. Copy A sets it
+at slow_cold and source B at the others.
+
 The array is DRC clean on the kit's KLayout deck and matches its schematic in LVS (signoff/tl_dmir.toml).
-Four planted faults, each a patch applied to a copy of the project, are caught in every signoff run:
-a tl_rxbias leg short of one unit (threshold_high_window), tl_enc's 2x leg short of two units, which
-gives the model a one level equal to idle (model_bench), a via shorting two drains of the array (LVS
-of tl_dmir), and rx_ack following done instead of the capture (logic_bench).
+Five planted faults, each a patch applied to a copy of the project, are caught in every signoff run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/rxbias_leg_unit.patch
+     - one leg of tl_rxbias loses a unit
+     - threshold_high_window
+   * - tests/faults/enc_one_leg_units.patch
+     - tl_enc's 2x leg has two units, so the model's one level equals idle
+     - model_bench
+   * - tests/faults/assist_short_chain.patch
+     - both delay stages of tl_assist take their leg gates from vss, so the pulse shrinks to a few
+       gate delays (18 to 88 fC of sink)
+     - assist_sink_charge
+   * - tests/faults/layout_dmir_short.patch
+     - a via shorts two drains of the array
+     - LVS of tl_dmir
+   * - tests/faults/rx_ack_follows_done.patch
+     - rx_ack follows done instead of the capture
+     - logic_bench
 
 Plots
 -----
 
-The plot script doc/plots.py makes the first three plots from the run folders of the signoff run of commit 20badca
-(``make plots``), and layout/plot.py draws the fourth from the GDS (``make png``).
+The plot script doc/plots.py redraws the first three plots from the run folders of the signoff run
+of commit 5e65e1c (``make plots``), and layout/plot.py draws the fourth from the GDS (``make png``).
 
 .. image:: trip.png
 
@@ -555,12 +812,13 @@ mismatch (trip bench, extracted array).
 
 .. image:: latency.png
 
-One-bit latency per pair of successive symbols at each corner, with the limit in red (one-bit bench
-inside the model command, extracted array).
+One-bit latency per pair of successive symbols at each corner with the assist high, with the limit
+in red (the one-bit bench's own runs, bench/bit.spice, extracted array).
 
 .. image:: supply.png
 
-Supply current of the four-bit link, bias included, at each corner (link bench, extracted array).
+Supply current of the four-bit link with the assist high, bias included, at each corner (link
+bench, extracted array).
 
 .. image:: tl_dmir.png
 
@@ -569,22 +827,51 @@ The drawn tl_dmir array of one decoder, 106.4 um x 20.5 um.
 Not run and pending
 -------------------
 
-latency_fast is unmet at slow_hot (7.15 ns against 6 ns) after three recorded attempts, and stays
-in signoff/pending with its analysis: a zero after a one discharges the input node through the input
-diode alone, and its 1.5 pF of route and input gates hold about 4 ns of the latency at 105 C. Every
-other corner meets 6 ns. The stretch row for the 1.5I threshold's sigma (3.55% of I against 2.5%)
-is missed, and gates nothing.
+Every row is met, and signoff/pending is empty. latency_fast is met at every corner (4.18 ns at
+slow_hot against 6 ns). The stretch row for the 1.5I threshold's sigma (3.16% of I against 2.5%) is
+missed, and gates nothing.
 
-The crossings of the specification's ranges were run once outside CI on the enc, ctree, trip and bit
-benches. With fast transistors at 105 C and 1.08 V the 0.5I trip had fallen to 39.1% of I in the
-slow range. The copy cascode replica now runs at the input diode's density at the trip, and that case
-is held by the rows threshold_low_window_fast_hot and threshold_high_window_fast_hot. A larger
-replica (four input units and a 2 um cascode at 0.5I) raised that trip to 43.4% but the 1.5I sigma to
-4.96% of I at tt, so it was not taken.
+The threshold sigma was also run by hand on the trip bench (slow range, extracted array), with 95%
+bounds from the chi-square distribution:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples and seed
+     - 0.5I threshold
+     - 1.5I threshold
+   * - tt
+     - 300, seed 11
+     - 2.03% of I (1.88 to 2.20%)
+     - 3.09% of I (2.86 to 3.36%)
+   * - tt
+     - 100, seed 7
+     - 2.20% of I
+     - 3.10% of I
+   * - slow_cold
+     - 100, seed 13
+     - 2.55% of I (2.24 to 2.97%)
+     - 3.28% of I (2.88 to 3.81%)
+
+At slow_cold the upper bound of the 1.5I sigma stays inside the 4% limit. Split by device group
+(``make shares``, tt, slow range, extracted array) the shares add in root sum to 1.97% and 3.10% of
+I against the 2.04% and 3.16% measured, and copy B (1.98%) and the input diode (1.90%) carry most of
+the 1.5I figure.
+
+The crossings of the specification's ranges were run once by hand on commit 5e65e1c with the bit,
+trip, assist and ctree benches: slow_cold at 1.32 V, fast transistors at 105 C and 1.08 V, the slow
+route with fast transistors at -20 C and at 105 C, and the fast route with slow_hot transistors.
+Every symbol decodes, the trips stay within 43.5 to 49.2% and 145.0 to 153.2% of I, and every
+cascode margin stays positive. The assist's pulse is weakest with fast transistors at 105 C, where
+the trip level of its delay chain, an NMOS threshold, is lowest, and its charge falls to 82 to 101
+fC. The window of assist_sink_charge (100 to 260 fC) is held at the four corners only. With the slow
+route as well, the fast-range one-bit latency is 5.23 ns, the longest of any run, and the row
+bit_latency_fast_hot holds it to 6 ns in every signoff run. The fast-hot trip case is held by the
+rows threshold_low_window_fast_hot and threshold_high_window_fast_hot.
 
 Not run: the link at a second, slower turnaround, so the model's use of the shortest-turnaround
-latency for slow islands rests on the design review's estimate. No noise figure is given, because
-ngspice's devices are silent in transient and no .noise run was made. The threshold sigma at
-slow_cold (1.70% and 3.89% of I, 30 samples) comes from one trip run outside CI with this commit's
-circuit, and leaves the 1.5I threshold 0.11% of I inside the limit there. The controllers were not simulated
-at gate level after the flow.
+latency for slow islands rests on the design review's estimate. The slow range with the assist low
+is not run on the link bench. No noise figure is given, because ngspice's devices are silent in
+transient and no .noise run was made. The controllers were not simulated at gate level after the
+flow.

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation against the kit's data, and again after
-the first transistor-level cut had run (R13 to R21, and S1 from a second reading of the budgets). Each
-finding below changed the plan, and each has the test or run that covers it. The state column gives
-what has been run in the project so far. Figures marked extracted use the drawn tl_dmir array with
-every other cell as schematic.
+The plan was reviewed before design work by hand calculation against the kit's data, again after
+the first transistor-level cut had run (R13 to R21, and S1 from a second reading of the budgets), and
+again once the whole specification stood on transistors (R22 to R25). Each finding below changed the
+plan, and each has the test or run that covers it. The state column gives what has been run in the
+project so far. Figures marked extracted use the drawn tl_dmir array with every other cell as
+schematic, and unless a row names another run they come from the signoff run of commit 5e65e1c.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,9 @@ every other cell as schematic.
      - Latency budget rebuilt from the node equations, comparator nodes behind cascodes and clamps,
        make-before-break only towards a one.
      - bit bench at slow_hot in both ranges, then link latency_ns, in ``signoff run``. A zero after
-       a one is now the worst pair, 7.16 ns at slow_hot in the bit bench and 7.15 ns in the link (extracted array, signoff run of commit 20badca). Open, latency_fast is pending after three attempts.
+       a one is the worst pair. Without the assist it takes 8.59 ns at slow_hot in the bit bench
+       (by hand) and 8.63 ns in the link, and with it 4.06 ns and 4.18 ns (R22). latency_fast is
+       met at every corner. Done.
    * - R2
      - A scaled-down copy A slows the slow-range zero word to 21.6 to 26.6 ns.
      - blocks latency_slow
@@ -116,7 +119,11 @@ every other cell as schematic.
      - The locked rows imply 24 link runs, and the 4 CPU-minute cap per run was not measured.
      - loses margin (CI time)
      - The model's reference is a one-bit bench, and one link run per range is timed at slow_cold.
-     - A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and 2.5 at slow_hot, recorded in the README, and the link bench allows 6. The model's transistor reference is the one-bit bench, and a model run takes 4.0 to 4.1 CPU minutes a corner. The whole ``make test`` took 132.6 CPU minutes. .ci/run prints its wall time. Done.
+     - With the assist, a link run took 3.0 to 3.5 CPU minutes until the d_cosim decks restored
+       trtol (``set xtrtol=7``), and takes at most 2.1 CPU minutes now (slow_cold, slow range), so
+       the link bench allows 6. A model run takes 3.5 CPU minutes at slow_cold. .ci/run on a clean
+       clone of commit 5e65e1c took 921 s and 94 CPU minutes on 8 cores, and prints its wall time.
+       Done.
    * - R13
      - Worst link word 10.6 ns at tt in the fast range. Comparator node B idled at 1.11 V and
        slewed 100 fC at 0.5I, node A idled near 0 V.
@@ -124,7 +131,9 @@ every other cell as schematic.
      - Cascodes under each comparator node, follower clamps from tl_rxbias holding each node about
        0.2 V from its inverter's threshold, node B's clamp level set by a replica of inverter B.
      - bit bench, every pair at the shortest turnaround, slow_hot, both ranges, and link
-       latency_ns at every corner: one-bit worst pair 7.16 ns (fast) and 17.35 ns (slow) at slow_hot; link 7.15 ns and 17.27 ns at slow_hot, 5.28 ns and 14.34 ns at tt (signoff run of commit 20badca). latency_slow met, latency_fast open.
+       latency_ns at every corner: with the assist the one-bit worst pair is 4.06 ns (fast) and
+       6.09 ns (slow) at slow_hot, and the link 4.18 ns and 6.11 ns at slow_hot, 2.59 ns and 4.35 ns
+       at tt. Both met. Done.
    * - R14
      - d_cosim cannot take back a time step, and the split-supply runs met time reversals.
      - blocks words and the supply rows
@@ -136,8 +145,9 @@ every other cell as schematic.
        sigma grows at slow_cold.
      - blocks threshold_high_sigma, loses margin at -20 C
      - Input pair grown to 52 um2 per side, every pair's share taken at its operating point.
-     - trip bench, 30 samples at tt in CI (1.54% and 3.55% of I with the extracted array, signoff run of commit 20badca); 30 samples at slow_cold outside CI:
-       1.70% and 3.89% of I, recorded in the README. The copy cascode replica at the diode's trip density, taken for the fast-hot crossing, raised both from 1.39% and 3.19% at tt. Done.
+     - trip bench, now 100 samples at tt in CI: 2.04% and 3.16% of I. By hand, 100 samples at
+       slow_cold on seed 13: 2.55% and 3.28% of I. Thirty samples had read 1.54% and 3.55% on a design
+       whose 1.5I threshold gave 4.6 to 5.0% on other draws (R23). Done.
    * - R16
      - A stand-in source on the bias line left tl_bias out of the sigma and the means.
      - loses margin
@@ -147,8 +157,9 @@ every other cell as schematic.
      - The input pair was budgeted at slow_hot's gm/Id, not at the sigma run's 12 uA and 27 C.
      - blocks threshold_high_sigma
      - Every pair budgeted at the sigma run's operating point.
-     - Input pair 2.1%, tl_rxbias leg 0.55%, reference against source B 0.35%, tl_bias pairs
-       0.21 to 0.25% each, by the kit's mismatch data. Trip bench at tt: 1.54% and 3.55% of I with the extracted array (signoff run of commit 20badca). Done.
+     - The budget left out the cascodes and the replica that sets their gate, which R23 found and
+       cut. The shares are now found by bench/tripshare.py at the sigma run's own operating point
+       (table below). Trip bench at tt: 2.04% and 3.16% of I on 100 samples. Done.
    * - R18
      - tl_bias's ratio errors count in full once the trip is read in % of the nominal I.
      - blocks threshold_high_sigma
@@ -161,7 +172,9 @@ every other cell as schematic.
      - loses margin (latency_fast)
      - Node A idles 0.13 to 0.29 V below its inverter's threshold with its cascode saturated, and
        the copies' cascode gate comes from a replica of one cascode over one input unit.
-     - bit bench at slow_hot in both ranges, zero after each symbol: zero after zero 6.75 ns, after one 7.16 ns, after a settled idle 7.00 ns (fast range), 14.89, 17.35 and 16.56 ns (slow range). Open with latency_fast.
+     - bit bench at slow_hot in both ranges, zero after each symbol, with the assist: zero after
+       zero 3.70 ns, after one 4.06 ns, after a settled idle 3.95 ns (fast range), 5.36, 6.09 and
+       5.87 ns (slow range). Done.
    * - R20
      - The CPU budget left out the rangeswitch deck.
      - loses margin (CI time)
@@ -179,9 +192,135 @@ every other cell as schematic.
      - blocks latency_fast
      - Node A clamped near its inverter's threshold, the input pair sized for sigma and the input
        node's time constant together before the array was drawn.
-     - The zero after a settled idle takes 7.13 ns at slow_hot in the fast range (bit bench). The
-       case holds: with the kit's 262.7 fF/mm route the input node alone needs most of the 6 ns.
-       Open, listed under latency_fast.
+     - The case held on the plain link: with the kit's 262.7 fF/mm route the input node alone
+       needs most of the 6 ns, and the zero after a settled idle takes 8.32 ns at slow_hot in the
+       fast range without the assist (by hand, bit bench, decoder sized for R23). The assist (R22) removes the route's charge, and the same
+       symbol takes 3.95 ns with it. Done.
+   * - R22
+     - A zero after a one on a 5 mm bit, fast range, slow_hot: 7.15 ns against 6 ns. The route's
+       charge drains through the input diode alone, and node A reaches its inverter's threshold on an
+       overdrive that grows only as the diode current decays.
+     - blocks latency_fast
+     - tl_assist at the encoder end of each route: a 2.5I sink pulse towards zero and a 2I source
+       pulse towards one, both vbp mirror legs behind series switches, never towards idle. The width
+       comes from two current-starved gate stages, so the charge stays at 116 to 211 fC in both
+       ranges. The assist pin turns it off.
+     - link latency_fast at every corner with the assist: 4.18 ns at slow_hot, 2.00 to 3.15 ns
+       elsewhere. Own row latency_fast_plain with the assist low: 8.63 ns at slow_hot (limit 9 ns,
+       the datasheet's figure). Bit bench per pair on 5 mm at every corner in both ranges, and on
+       1 mm by hand at slow_hot and fast_cold: 0 errors, worst 2.33 ns and 3.85 ns on 1 mm at
+       slow_hot. Rows assist_sink_charge and assist_source_charge, and the planted
+       assist_short_chain.patch caught by assist_sink_charge. rangeswitch, coupling and the
+       split-supply link runs with the assist: 0 errors, 0 extra edges. Done.
+   * - R23
+     - The 1.5I threshold's sigma read 3.55% of I on 30 samples, 4.37% on the lock's 100 and 4.6 to
+       5.0% on other draws, 5.4% at slow_cold.
+     - blocks threshold_high_sigma
+     - Shares found from each group's trip sensitivity and the kit's mismatch data (table below).
+       The largest, the 0.5u/0.13u copy cascode replica, became 1.25u/0.5u over a 13u/1u unit, the
+       copy cascodes 0.5 um long, and the input diode and copies 13u/1u at the same 52 um2 a side.
+     - threshold rows on 100 samples in CI: 2.04% and 3.16% of I. By hand: 300 samples at tt on seed
+       11, 2.03% [1.88, 2.20] and 3.09% [2.86, 3.36] of I; 100 samples at slow_cold on seed 13,
+       2.55% [2.24, 2.97] and 3.28% [2.88, 3.81] (95% bounds). The 2.5% stretch is met for the 0.5I
+       threshold and missed for the 1.5I threshold, whose input pair alone gives 2.75% of I. Done,
+       stretch open.
+   * - R24
+     - vcp falls to 0.11 V at slow_hot and slow_cold in the fast range, so source cascode B has 0.12 V
+       of Vsd and each comparator node carries its source's drains.
+     - loses margin (latency, threshold)
+     - vcp from two source units at the reference gate under a cascode replica wired as a diode,
+       fed 0.25I. vcp is now 0.27 V at slow_hot and 0.24 V at slow_cold in the fast range.
+     - trip bench prints each cascode's margin (Vds less the model's vdss at idle) at every corner in
+       both ranges. All positive, the least 27 mV (copy A, slow_cold, fast range), 47 mV for source
+       B at slow_hot and 31 mV for source B with ff at 105 C and 1.08 V. Done, the last two thin.
+   * - R25
+     - Node A idles at 0.455 V against inverter A's threshold near 0.65 V at slow_hot, so a zero
+       moves it 0.2 V on a weak overdrive.
+     - loses margin (latency_fast)
+     - vcla from a replica of inverter A with a stronger NMOS under a clamp replica, so node A idles
+       78 to 122 mV below inverter A's threshold at every corner.
+     - bit bench per pair at slow_hot in both ranges: without the assist the slow-range zero after
+       a one fell from 17.44 ns to 15.61 ns (by hand), and the fast range rose from 7.21 ns to 8.59
+       ns, because the longer input diode has less transconductance. Coupling bench: 0 false edges,
+       input node swing 2.8 to 5.3 mV. Done.
+
+Threshold sigma shares
+----------------------
+
+Each group's share of the trip sigma is its trip sensitivity to a small step of every unit's
+threshold, current factor, length and width, times the kit's mismatch for that unit (NMOS 3.9 mV um
+and 0.5% um, PMOS 2.2 mV um and 0.33% um, over the root of the gate area, and 2 nm and 4 nm of
+length and width), divided by the root of the unit count. The table comes from ``make shares``
+(bench/tripshare.py, tt, slow range, extracted array) on commit 5e65e1c and lists every group above
+0.2% of I.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - 1.5I trip per mV of threshold
+     - Share at 0.5I
+     - Share at 1.5I
+   * - copy B
+     - 8 x 6.5u/1u NMOS (extracted fingers)
+     - 3.66% of I
+     - 0
+     - 1.98% of I
+   * - input diode
+     - 8 x 6.5u/1u NMOS
+     - -3.51% of I
+     - 0.73%
+     - 1.90%
+   * - source cascode replica (vcp)
+     - 0.4u/0.13u PMOS
+     - 0.07% of I
+     - 0.68%
+     - 0.68%
+   * - copy cascode replica (vcn)
+     - 1.25u/0.5u NMOS
+     - -0.13% of I
+     - 0.24%
+     - 0.63%
+   * - tl_rxbias bias line diode and leg 0
+     - 4 x 8u/9u NMOS each
+     - 2.33 and -2.33% of I
+     - 0.18% and 0.14%
+     - 0.54% each
+   * - reference diode
+     - 4 x 8u/4u PMOS
+     - 1.91% of I
+     - 0.10%
+     - 0.37%
+   * - tl_bias slow legs, wbias source, vbw diode, reference
+     - 3 x 6u/20u, 2 x 25u/6u, 2 x 25u/6u, 5 x 6u/20u
+     - 1.4 to 1.9% of I, either sign
+     - 0.07 to 0.09%
+     - 0.22 to 0.29%
+   * - source B
+     - 12 x 8u/4u PMOS
+     - -1.96% of I
+     - 0
+     - 0.22%
+   * - inverter A NMOS, clamp A replica, copy A, clamp A
+     - 0.3u/0.13u, 1u/0.13u, 8 x 6.5u/1u, 4u/0.13u
+     - 0
+     - 0.88, 0.85, 0.76 and 0.48%
+     - 0
+   * - root sum
+     -
+     -
+     - 1.97% of I
+     - 3.10% of I
+   * - measured, 100 samples
+     -
+     -
+     - 2.04% of I
+     - 3.16% of I
+
+Before the resize the same script gave 4.58% of I at 1.5I on the schematic, with the 0.5u/0.13u copy
+cascode replica at 2.83%, copy B at 2.41%, the input diode at 2.29% and the 8u/0.13u copy cascode B
+at 0.85%. Both root sums now lie within 0.07% of I of the measured sigmas.
 
 Changes found while building
 ----------------------------
@@ -196,3 +335,13 @@ own. Each is covered by the run named in its row above.
   switching them off, and lags the wire path instead of ramping the legs (R6).
 - req_out is a NAND of the restoring outputs in place of the AOI22 with two buffers, and data_out is
   inverter B's output (R13).
+- The assist's sink carries 2.5I and its source 2I, because a zero after a one is the slowest word
+  and the sink carries it (R22).
+- The trip bench finds each trip with a coarse sweep at 1% of I and a 41-point fine sweep at 0.1%,
+  which cut a mismatch sample from 12 to 16 CPU seconds to 5.8 (R23).
+- The d_cosim decks restore trtol to 7 (``set xtrtol=7``), which XSPICE lowers to 1 once any A
+  device is present. Two link runs moved by under 0.2% in latency and 1% in cycle (R12).
+- The assist's delay chain trips at an NMOS threshold, so its pulse is shortest with fast transistors
+  at 105 C (82 to 101 fC, against 116 to 211 fC at the four corners), found in the crossing runs.
+  With the slow route there the fast-range one-bit latency is 5.23 ns, and the row
+  bit_latency_fast_hot holds that case to 6 ns in CI (R22).

@@ -117,3 +117,42 @@ Model stopped on a symbol that never decoded
    writes -1 for the latencies it could not measure. The model first took any negative latency as
    a garbled file and stopped, so the model bench gave no figure. -1 now marks a symbol that never
    completes, and the model bench counts the words it loses.
+
+Threshold sigma read on thirty samples
+   The 1.5I threshold read 3.55% of I on the thirty fixed-seed samples, inside the 4% limit, but
+   4.37% on a hundred samples of the same seed and 4.6 to 5.0% on a hundred of two other draws. A
+   sigma from thirty samples is known only to about +-26%. The largest share was the 0.5u/0.13u
+   replica that sets the copy cascodes' gate (2.8% of I alone): its 15 mV threshold spread moved
+   every copy drain, and the 0.5 um copies changed their current by about 0.12% per mV of drain in
+   weak inversion. The input diode and copies are now 13u/1u in two fingers at the same gate area,
+   the copy cascodes 0.5 um long and the replica 1.25u/0.5u over a 13u/1u unit, and the rows take a
+   hundred samples. bench/tripshare.py (``make shares``) gives each device group's share.
+
+Assist pulse widest at the fast corner
+   The first delay chain of tl_assist tripped each stage at half the supply, so the pulse width
+   followed vdd/I and the charge was largest at fast_cold and smallest at slow_hot, where it is
+   needed. Each stage now trips a skewed inverter near an NMOS threshold, and the charge stays
+   within 116 to 211 fC over the corners and both ranges.
+
+Trip bench lost its fine windows
+   ngspice keeps a vector made with let in the plot that was current, so the trip bench's second
+   fine sweep found no window and the run stopped with a syntax error. The windows are now carried
+   in ngspice variables.
+
+Icarus Verilog took known pins as unknown
+   In Icarus Verilog 13, $isunknown on a concatenation of input ports returned 1 with every port
+   known, so the model's tl_tx drove an unknown wire. tl_tx now copies the pins into a local variable
+   first.
+
+Assist hid an encoder fault
+   With an early tl_assist the planted fault that gives tl_enc's 2x leg two units still passed the
+   assisted one-bit bench, because the source pulse alone carried the wire past 1.5I. The model's
+   self-checking bench runs the plain link as well, so the fault is still caught by model_bench.
+
+Link runs over the CPU budget with the assist
+   The four assists added about 200 devices to the link, and a link run rose from 2.2 to 2.5 CPU
+   minutes to 3.0 to 3.5, and the whole signoff run of trilink took 171 CPU minutes on a shared
+   machine. ngspice had also cut trtol from 7 to 1 for the whole circuit, as XSPICE does once any A
+   device is present, so a quarter of the time points were rejected. The d_cosim decks now set xtrtol=7. A
+   link run takes 1.3 to 2.1 CPU minutes, its latency moved by under 0.2%, and the whole of .ci/run
+   on a clean clone takes 94 CPU minutes.

@@ -13,7 +13,8 @@ island, and there is no trim.
  | iref -> tl_bias -------|======= wbias ========>|-> tl_rxbias -> 4 x 0.5I     |
  |           | vbp        |                       |        |                    |
  | req_in -> tl_enc[0..3]-|======= w[3:0] =======>|-> tl_dec[0..3] -> req_out   |
- | data_in ->             | bits 0-1 1 mm,        |                 -> data_out |
+ | data_in -> tl_assist   | bits 0-1 1 mm,        |                 -> data_out |
+ | assist ->   [0..3]     |                       |                             |
  |                        | bits 2-3 5 mm         | tl_ctree: C(req_out) = done |
  | ack <- tl_ackrx <------|======= wack ==========|<- tl_ackdrv <- C(done,rx_ack)|
  +------------------------+                       +-----------------------------+
@@ -24,12 +25,23 @@ island, and there is no trim.
 Each decoder copies the wire current from an NMOS input diode into two equal copies. Copy A works
 against a 0.5I PMOS source and copy B against a 1.5I source, and both copies and sources sit behind
 cascodes, so each comparator node carries only small devices. A follower clamp holds each node about
-0.2 V from its restoring inverter's threshold at idle, so a symbol moves little charge, and the clamp
-turns off as the node departs. tl_rxbias derives every cascode and clamp gate from replicas (a cascode
-over an input unit for the copies, a replica of inverter B for node B's clamp) and cascodes its own
-legs, so the thresholds hold 46 to 49% and 145 to 150% of I at every corner in both ranges. req_out
-is a NAND of the two restoring outputs, low only at idle, and data_out is inverter B's own output, so
-it settles two stages before req_out.
+0.1 to 0.2 V from its restoring inverter's threshold at idle, so a symbol moves little charge, and
+the clamp turns off as the node departs. tl_rxbias derives every cascode and clamp gate from
+replicas: a cascode over an input unit for the copies, two source units under a cascode for the
+sources, and replicas of inverters A and B for the two clamps. Its own legs are cascoded, so the
+thresholds hold 45 to 49% and 145 to 150% of I at every corner in both ranges. The input diode and
+copies are 13u/1u units, long enough that a copy's current hardly follows its drain, which sets the
+threshold sigma (3.16% of I for the 1.5I threshold on 100 samples). req_out is a NAND of the two
+restoring outputs, low only at idle, and data_out is inverter B's own output, so it settles two
+stages before req_out.
+
+Each bit has a charge assist, tl_assist, at the encoder end of its route. When req_in rises with
+assist high it sinks a pulse of 2.5I from the wire towards a zero, or sources 2I towards a one, and
+it never acts on a return to idle. The pulse currents are mirror legs of vbp, and the width comes
+from two current-starved gate stages charged by a vbp leg, so the width scales as 1/I and the charge
+stays at 116 to 211 fC in both ranges, about what a 5 mm route and the input gates move between two
+levels. Without it the route's charge drains through the input diode alone, and a zero after a one
+takes 8.6 ns at slow_hot in the fast range against 4.2 ns with it. assist low gives the plain link.
 
 tl_bias cascodes every mirror leg to its reference's drain voltage and feeds the bias line from its
 own diode. At a range change the wire path is lagged as much as the threshold path, and island B
@@ -62,34 +74,38 @@ doc/datasheet.rst describes the pins, timing, controllers and model, with the sp
 
 ## Results
 
-"signoff run" is `make test` on this commit. Every link, bit, trip, rangeswitch and coupling run uses
-the extracted tl_dmir array, and every other cell is simulated from its schematic, so signoff reports
-the rows as met or missed on the schematic. "by hand" is a single bench run with `signoff sim
-signoff/trilink.toml BENCH`, outside CI.
+"signoff run" is `make test` at commit 5e65e1c on 8 cores. Every link, bit, trip, rangeswitch and
+coupling run uses the extracted tl_dmir array, and every other cell (tl_assist among them) is
+simulated from its schematic, so signoff reports the rows as met or missed on the schematic. "by
+hand" is a single bench run with `signoff sim`, outside CI, on the same commit.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | words_typical | 0 words | 0 in both ranges | tt | signoff run |
 | words | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast | 6 ns | 7.15 ns, unmet (5.28 at tt, 5.87 slow_cold, 4.58 fast_cold) | slow_hot | signoff run |
-| latency_slow | 20 ns | 17.27 ns (14.34 at tt, 13.61 slow_cold, 12.77 fast_cold) | slow_hot | signoff run |
-| supply_fast | 2.4 mA | 1.301 mA | tt | signoff run |
-| supply_slow | 0.8 mA | 0.512 mA | tt | signoff run |
-| threshold_low_sigma | 4% of I | 1.54% of I (30 samples, slow range) | tt | signoff run |
-| threshold_high_sigma | 4% of I | 3.55% of I (30 samples, slow range) | tt | signoff run |
-| threshold stretch rows | 2.5% of I | 1.54% met, 3.55% unmet | tt | signoff run |
+| latency_fast | 6 ns | 4.18 ns (2.59 at tt, 3.15 slow_cold, 2.00 fast_cold) | slow_hot | signoff run |
+| latency_slow | 20 ns | 6.11 ns (4.35 at tt, 4.98 slow_cold, 3.62 fast_cold) | slow_hot | signoff run |
+| supply_fast | 2.4 mA | 1.462 mA | tt | signoff run |
+| supply_slow | 0.8 mA | 0.599 mA | tt | signoff run |
+| threshold_low_sigma | 4% of I | 2.04% of I (100 samples, slow range) | tt | signoff run |
+| threshold_high_sigma | 4% of I | 3.16% of I (100 samples, slow range) | tt | signoff run |
+| threshold stretch rows | 2.5% of I | 2.04% met, 3.16% unmet | tt | signoff run |
 | supplies_tx_low | 0 words | 0 in both ranges | every corner | signoff run |
 | supplies_tx_high | 0 words | 0 in both ranges | every corner | signoff run |
+| latency_fast_plain (own row, assist low) | 9 ns | 8.63 ns (5.75 at tt, 7.09 slow_cold, 4.57 fast_cold) | slow_hot | signoff run |
 | link_glitches (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
 | bit_symbols (own row) | 0 symbols | 0 in both ranges | every corner | signoff run |
+| bit_latency_fast_hot (own row) | 6 ns | 5.23 ns | ff, 105 C, 1.32 V, slow route | signoff run, bit |
 | rangeswitch_words (own row) | 0 symbols | 0 | every corner | signoff run |
 | bus_coupling (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
-| threshold_low_window (own row) | 40 to 60% of I | 47.0 to 49.0% | every corner, both ranges | signoff run |
-| threshold_high_window (own row) | 135 to 165% of I | 146.5 to 151.3% | every corner, both ranges | signoff run |
-| threshold_low_window_fast_hot (own row) | 40 to 60% of I | 41.4% slow, 47.9% fast | ff, 105 C, 1.08 V | signoff run |
-| threshold_high_window_fast_hot (own row) | 135 to 165% of I | 151.4% slow, 152.6% fast | ff, 105 C, 1.08 V | signoff run |
+| threshold_low_window (own row) | 40 to 60% of I | 44.9 to 49.1% | every corner, both ranges | signoff run |
+| threshold_high_window (own row) | 135 to 165% of I | 145.0 to 150.1% | every corner, both ranges | signoff run |
+| threshold_low_window_fast_hot (own row) | 40 to 60% of I | 45.1% slow, 46.4% fast | ff, 105 C, 1.08 V | signoff run |
+| threshold_high_window_fast_hot (own row) | 135 to 165% of I | 151.9% slow, 148.5% fast | ff, 105 C, 1.08 V | signoff run |
+| assist_sink_charge (own row) | 100 to 260 fC | 137 to 211 fC | every corner, both ranges | signoff run, assist |
+| assist_source_charge (own row) | 85 to 210 fC | 116 to 148 fC | every corner, both ranges | signoff run, assist |
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
-| model_latency | 15% | 1.33 to 1.67% | every corner | signoff run, model |
+| model_latency | 15% | 1.33 to 3.36% | every corner | signoff run, model |
 | model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
 | logic_bench | 0 checks | 0 | model at tt | signoff run, logic |
 | logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff run, logic |
@@ -97,57 +113,87 @@ signoff/trilink.toml BENCH`, outside CI.
 | flow_setup_slack | 0 ns | 0.224 ns | slow and fast libraries, 5% derate | signoff run, flow |
 | flow_hold_slack | 0 ns | 0.112 ns | slow and fast libraries, 5% derate | signoff run, flow |
 
-latency_fast stays unmet after three recorded attempts, with its analysis in signoff/pending. The
-figures above are those of the signoff run of commit 20badca, and doc/datasheet.rst gives them per
-corner.
+Every row of the specification is met, and signoff/pending is empty. The stretch row for the 1.5I
+threshold (3.16% of I against 2.5%) is missed and gates nothing.
 
 | Figure | Fast range | Slow range | Corner | Run |
 |---|---|---|---|---|
-| link handshake cycle | 14.8 ns | 28.1 ns | tt | signoff run |
-| link latency, vdd 1.08 V and vrx 1.32 V | 7.11 ns | 18.80 ns | slow_hot | signoff run |
-| link latency, vdd 1.32 V and vrx 1.08 V | 7.07 ns | 17.26 ns | slow_hot | signoff run |
-| one-bit latency, zero after zero, one after zero, zero after one, one after one | 6.75, 5.64, 7.16, 5.21 ns | 14.89, 11.19, 17.35, 8.93 ns | slow_hot | signoff run, bit |
-| the same | 5.02, 4.01, 5.29, 3.74 ns | 12.64, 8.67, 14.37, 7.08 ns | tt | signoff run, bit |
-| one-bit latency, zero after a settled idle | 7.00 ns | 16.56 ns | slow_hot | signoff run, bit |
-| trip sigma, low and high, 30 samples | | 1.70% and 3.89% of I | slow_cold | by hand, trip |
-| range switch, wire to threshold ratio | 0.84 to 1.03 (to fast) | 0.97 to 1.16 (to slow) | slow_hot | signoff run, rangeswitch |
-| the same | 0.74 to 1.01 | 0.98 to 1.31 | slow_cold | signoff run, rangeswitch |
-| idle bit's input node swing, wack toggling | 2.4 to 3.6 mV | 3.9 to 5.1 mV | every corner | signoff run, coupling |
+| link handshake cycle | 14.3 ns | 27.6 ns | tt | signoff run |
+| link latency, vdd 1.08 V and vrx 1.32 V | 4.05 ns | 6.03 ns | slow_hot | signoff run |
+| link latency, vdd 1.32 V and vrx 1.08 V | 4.14 ns | 6.03 ns | slow_hot | signoff run |
+| link supply current, assist low | 1.325 mA | | tt | signoff run |
+| one-bit latency with the assist, zero after zero, one after zero, zero after one, one after one | 3.70, 3.74, 4.06, 3.33 ns | 5.36, 5.25, 6.09, 4.38 ns | slow_hot | signoff run, bit |
+| the same, assist low | 7.73, 6.61, 8.59, 5.80 ns | 12.17, 12.72, 15.61, 9.70 ns | slow_hot | by hand, bit |
+| one-bit wire excursion past the one and the zero level, with the assist | 28.7%, 28.1% of I | 99.8%, 43.9% of I | slow_hot | signoff run, bit |
+| the same | 135.8%, 90.4% of I | 232.4%, 125.3% of I | fast_cold | signoff run, bit |
+| one-bit cycle, assist on and low | 19.0, 22.0 ns | 31.5, 33.0 ns | slow_hot | signoff run and by hand, bit |
+| one-bit worst latency on a 1 mm route, with the assist | 2.33 ns (excursions 244%, 202%) | 3.85 ns (475%, 221%) | slow_hot | by hand, bit deck with a 1 mm route |
+| the same | 1.47 ns (528%, 307%) | 2.77 ns (1089%, 508%) | fast_cold | by hand |
+| assist pulse width, source and sink | 1.16 to 1.62, 1.24 to 1.75 ns | 3.56 to 5.03, 3.76 to 5.27 ns | every corner | signoff run, assist |
+| smallest comparator cascode margin at idle, Vds less the model's vdss | 27 mV (copy A, slow_cold) | 127 mV (copy A, slow_cold) | every corner | signoff run, trip |
+| the same with ff at 105 C and 1.08 V | 31 mV (source B) | 110 mV (source B) | fast_cold crossing | signoff run, trip |
+| trip sigma, low and high, 300 samples, seed 11 | | 2.03% [1.88, 2.20] and 3.09% [2.86, 3.36] of I | tt | by hand, trip |
+| trip sigma, low and high, 100 samples, seed 13 | | 2.55% [2.24, 2.97] and 3.28% [2.88, 3.81] of I | slow_cold | by hand, trip |
+| root sum of the device-group shares of the trip sigma | | 1.97% and 3.10% of I | tt | by hand, `make shares` |
+| range switch, wire to threshold ratio | 0.85 to 1.02 (to fast) | 0.96 to 1.15 (to slow) | slow_hot | signoff run, rangeswitch |
+| the same | 0.76 to 0.98 | 0.97 to 1.28 | slow_cold | signoff run, rangeswitch |
+| idle bit's input node swing, wack toggling | 2.8 to 3.9 mV | 4.1 to 5.3 mV | every corner | signoff run, coupling |
+
+The brackets are 95% bounds of each sigma from the chi-square distribution of its sample count. The
+largest shares of the 1.5I trip sigma are the input diode against copy B (1.90% and 1.98% of I),
+the source cascode replica (0.68%) and the copy cascode replica (0.63%). doc/design_review.rst
+gives the table, which `make shares` makes from bench/tripshare.py.
+
+The zero after a one is still the worst pair at every corner, but the assist's sink pulse removes
+most of the route charge that the input diode had to drain, so the fast range drops from 8.6 ns to
+4.2 ns at slow_hot. One pulse size serves both route lengths. On a 1 mm route it carries about twice
+the charge that the route and the input gates need, so the wire overshoots further, and the cycle
+is still shorter than on 5 mm. Past an outer level an overshoot only deepens the symbol.
 
 signoff notes that the operating points of the link and rangeswitch decks converge only through
 ngspice's transient fallback, so the C-elements start from whatever state that leaves. Every one of
-those runs still passes all its words with no extra edge.
+those runs still passes all its words with no extra edge, and no run shows a d_cosim time reversal.
 
-The zero after a one is the worst pair at every corner. Its input node discharges through the input
-diode alone, and with 1.51 pF of route at slow_hot that takes about 4 ns of the 7.15 ns. The range
-switch keeps its ratio within 0.75 to 1.25 at slow_hot as planned, and leaves that band by a few
-percent at the cold corners, where every symbol still decodes.
+XSPICE cuts ngspice's trtol from 7 to 1 for the whole circuit once any A device is present. The
+d_cosim decks (link, bit, rangeswitch and the model's decoder run) restore 7 with `set xtrtol=7`.
+On two link runs compared by hand, the latency moved by 0.02% and 0.18% and the cycle by 1.0% and
+0.7%, with no time reversal, and the runs took 0.36 and 0.69 of the CPU time (slow_hot fast range
+with vdd 1.08 V and vrx 1.32 V, and slow_cold slow range).
 
-The crossings of the specification's ranges were run once each outside CI with `signoff sim` on the
-enc, ctree, trip (no mismatch) and bit benches: slow_cold at 1.32 V, fast transistors at 105 C and
-1.08 V, the slow route with fast transistors at -20 C and at 105 C, and the fast route with slow_hot
-transistors. Every bit run decodes every symbol. With fast transistors at 105 C and 1.08 V the 0.5I
-trip in the slow range first fell to 39.1% of I, because the copy cascode replica sat at the input
-diode's idle density. It now sits at the diode's density at the trip, which gives 41.4% there with
-no latency cost, and the case is kept as the rows threshold_low_window_fast_hot and
-threshold_high_window_fast_hot. That change raised the 1.5I sigma from 3.19% to 3.55% of I at tt and
-to 3.89% at slow_cold (by hand), inside the 4% limit. The kit's resistor and capacitor corners follow the
-transistor corner in these runs, because `signoff sim` does not cross them.
+The crossings of the specification's ranges were run once by hand on this commit with the bit, trip,
+assist and ctree benches (`signoff sim` with `--at`), and enc at the first two: slow_cold at 1.32 V,
+fast transistors at 105 C and 1.08 V, the slow route with fast transistors at -20 C and at 105 C,
+and the fast route with slow_hot transistors. Every symbol decodes, both thresholds stay within 43.5
+to 49.2% and 145.0 to 153.2% of I, every cascode margin stays positive (least 31 mV), and the
+encoder's levels hold within 2% of I, 2I and 0. The assist's pulse is weakest with fast transistors
+at 105 C, where the chain's trip level (an NMOS threshold) is lowest: its charge falls to 82 to 101
+fC, below the 100 fC that assist_sink_charge holds at the four corners. With the slow route as well,
+the fast-range one-bit latency is 5.23 ns, the longest of any run, so that case stays in CI as the
+row bit_latency_fast_hot (limit 6 ns). The fast-hot trip case stays as the rows
+threshold_low_window_fast_hot and threshold_high_window_fast_hot. The kit's resistor and capacitor
+corners follow the transistor corner in these runs, because `signoff sim` does not cross them.
 
-A link run takes 2.5 CPU minutes alone in the slow range and 2.2 in the fast range at slow_cold, and
-2.5 in the slow range at slow_hot, so the link bench allows 6 minutes a run. A rangeswitch run takes
-1.6 to 1.8 CPU minutes at slow_hot. A model run takes 4.0 to 4.1 CPU minutes at every corner (slow_cold
-the slowest, 248 s), and one with the planted encoder fault 2.9 minutes at slow_hot, so the model
-bench allows 10. The flow takes 2.2 CPU minutes on two cores. The whole `make test` took 132.6 CPU
-minutes and 21 minutes on 8 shared cores, and .ci/run on a clean clone of commit 20badca took 1109 s
-and 111 CPU minutes on 8 cores. .ci/run prints its own wall time.
+| Crossing | One-bit worst latency, fast and slow range | Trips, low and high, % of I | Assist charge, sink and source |
+|---|---|---|---|
+| slow_cold at 1.32 V | 2.53, 4.15 ns | 48.2 to 48.2, 147.8 to 147.9 | 178 to 203, 149 to 154 fC |
+| ff at 105 C and 1.08 V | 3.32, 5.45 ns | 45.1 to 46.4, 148.5 to 151.9 | 82 to 99, 89 fC |
+| ff at -20 C, slow route | 2.40, 4.28 ns | 46.9 to 47.2, 149.8 to 150.1 | 141 to 159, 126 to 129 fC |
+| ff at 105 C and 1.32 V, slow route | 5.23, 8.53 ns | 43.5 to 44.8, 151.3 to 153.2 | 83 to 101, 93 fC |
+| slow_hot, fast route | 3.14, 5.13 ns | 46.0 to 49.2, 145.0 to 147.1 | 133 to 152, 117 to 118 fC |
 
-Four planted faults run in every `signoff run`, each a patch applied to a copy of the project:
+A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
+allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 3.5 CPU minutes at
+slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a clean clone of
+commit 5e65e1c with an empty HOME took 921 s and 94 CPU minutes on 8 cores, with both configurations
+at SIGNOFF PASS and the same figures as the signoff run above. .ci/run prints its own wall time.
+
+Five planted faults run in every `signoff run`, each a patch applied to a copy of the project:
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/rxbias_leg_unit.patch | one leg of tl_rxbias loses a unit | threshold_high_window |
 | tests/faults/enc_one_leg_units.patch | tl_enc's 2x leg has two units, so the model's one level equals idle | model_bench |
+| tests/faults/assist_short_chain.patch | both stages of tl_assist's delay chain charge at once, so the pulse is too short | assist_sink_charge |
 | tests/faults/layout_dmir_short.patch | a stray via shorts copy A's drain to copy B's in the array | LVS of signoff/tl_dmir.toml |
 | tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
 
@@ -176,22 +222,23 @@ Magic and Netgen (used by `signoff` for LVS and extraction), Yosys and OpenROAD-
 $FLOW_HOME for the flow, Python 3 with pytest, and `signoff`. `make layout` draws
 build/layout/tl_dmir.gds, which is never committed.
 
-Other targets: `make logic` runs the logic bench and the reset test, `make flow` the OpenROAD flow of
-both controllers. After `make signoff`, `make params` copies each corner's model parameters into
-model/params/, and `make plots` draws the datasheet's plots from the run folders (it needs
-matplotlib).
+Other targets: `make bit`, `make trip` and `make assist` run those benches at tt, `make logic` runs
+the logic bench and the reset test, `make flow` the OpenROAD flow of both controllers, and `make
+shares` the device-group shares of the trip sigma (about 13 CPU minutes, outside CI). After `make
+signoff`, `make params` copies each corner's model parameters into model/params/, and `make plots`
+draws the datasheet's plots from the run folders (it needs matplotlib).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a cell |
-| bench/ | ngspice decks (link, bit, trip, rangeswitch, coupling, enc, ctree, dmir), the route model and its capacitance script, the measurements and the word sequence |
+| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, enc, ctree, dmir), the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
 | tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches |
 | model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
 | rtl/ | the island controllers and their synchroniser |
 | flow/ | the OpenROAD flow script, its configurations and constraints |
 | layout/ | the klayout.db script that draws tl_dmir, and its plot script |
 | signoff/ | the configurations (trilink.toml of kind models, tl_dmir.toml of kind analog), the locked limits and the pending list |
-| tests/ | short tests of the measurements, the characterisation, the model, the logic bench, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | short tests of the measurements, the sigma shares, the characterisation, the model, the logic bench, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and plot script, the design review and the failure notes |
