@@ -703,7 +703,7 @@ model_latency, and model_bench runs the model in both modes.
      - bit
    * - bit_latency_fast_hot (own row)
      - 6 ns
-     - 5.23 ns (fast range)
+     - 5.23 ns (fast range, clean-clone .ci/run of commit c44a1ef)
      - ff, 105 C, 1.32 V, slow route
      - extracted array
      - bit
