@@ -503,48 +503,57 @@ tl_assist and tl_dec (model/decode.spice), whose island emulates the acknowledge
 delays so that every pair is taken at the one-bit bench's shortest turnaround. The decoder run is
 made with the assist on and off in both ranges. The pulse is read from an ammeter in the 5 mm bit's
 assist. Its current is the median peak over the symbols of its kind, and its width is the median
-charge over that peak. The same command then runs the one-bit transistor bench and the model at that
-corner with the assist on in the fast range and off in the slow range, and the model's self-checking
-bench (all 16 words in both ranges with the assist on, then again with it off) under Icarus Verilog
-and Verilator. The assisted slow range and the plain fast range are not compared, to keep a run
-short (207 CPU s at slow_cold, the slowest corner). model/params/ holds the files of the four
-corners, each written by model/characterise.py.
+charge over that peak. The same command then runs the model's self-checking bench (all 16 words in
+both ranges with the assist on, then again with it off) under Icarus Verilog and Verilator, and the
+one-bit transistor bench and the model at that corner in both ranges and both modes. A run takes
+264 CPU s at slow_cold, the slowest corner. model/params/ holds the files of the four corners, each
+written by model/characterise.py.
 
 The model does not draw supply current, carries no mismatch or noise, steps the levels at a range
 change instead of ramping them, and uses the shortest-turnaround latency whatever the turnaround, so
 that a slower island sees the model up to a few percent slow.
 
-.. list-table:: model against the one-bit transistor bench, the signoff run of commit 5e65e1c
+.. list-table:: model against the one-bit transistor bench, worst latency of transistors and model
    :header-rows: 1
 
    * - Corner
-     - Worst latency, fast range with the assist, transistors and model
-     - Worst latency, slow range without the assist, transistors and model
-     - Largest error over every pair, fast and slow range (limit 15%)
+     - Fast range, assist high
+     - Fast range, assist low
+     - Slow range, assist high
+     - Slow range, assist low
+     - Largest error (limit 15%)
      - Self-checking bench failures
    * - tt
      - 2.53, 2.51 ns
+     - 5.71, 5.77 ns
+     - 4.35, 4.32 ns
      - 11.59, 11.63 ns
-     - 1.33%, 2.68%
+     - 2.68%
      - 0
    * - slow_cold
      - 3.05, 3.02 ns
+     - 7.04, 7.13 ns
+     - 4.97, 4.91 ns
      - 12.95, 12.97 ns
-     - 1.37%, 2.67%
+     - 2.67%
      - 0
    * - slow_hot
      - 4.06, 3.99 ns
+     - 8.59, 8.61 ns
+     - 6.09, 5.86 ns
      - 15.61, 15.69 ns
-     - 2.17%, 3.36%
+     - 3.77%
      - 0
    * - fast_cold
      - 1.98, 1.95 ns
+     - 4.53, 4.51 ns
+     - 3.64, 3.61 ns
      - 9.85, 9.96 ns
-     - 1.80%, 2.21%
+     - 2.21%
      - 0
 
 The error is taken over the first symbol and the four pairs of successive symbols of the one-bit
-bench (bench/bit.spice), in each range and mode that is compared. The self-checking bench
+bench (bench/bit.spice), in each range and mode. The self-checking bench
 (tb/model_words.sv) sends all 16 words with the assist on in the slow range and then in the fast
 range, and again with it off in the fast range and then in the slow range, and checks each one
 received, under Icarus Verilog and under Verilator.
@@ -557,8 +566,8 @@ fewer. "extracted array" means the extracted tl_dmir with every other cell as sc
 "schematic" a bench that holds no decoder. Every figure comes from the signoff run of commit 5e65e1c
 (``make test``), which met every row, and the run column names its bench. The one exception is
 dmir_copy_error, from a run of signoff/tl_dmir.toml on the same array made apart from that run.
-The assist is high in every transistor row except latency_fast_plain and the slow range of
-model_latency, and model_bench runs the model in both modes.
+The assist is high in every transistor row except latency_fast_plain, and model_latency and
+model_bench take the model in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +658,7 @@ model_latency, and model_bench runs the model in both modes.
      - link
    * - model_latency
      - 15%
-     - 3.36% (worst)
+     - 3.77% (worst)
      - slow_hot (worst)
      - model against extracted array
      - model

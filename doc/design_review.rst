@@ -48,7 +48,7 @@ schematic, and unless a row names another run they come from the signoff run of 
      - The link and bit benches run their islands at the shortest turnaround (tb/islands.sv,
        tb/bit_islands.sv). The model's decoder block run emulates the acknowledge with the ctree
        run's delays, so every pair is taken at that turnaround, and model_latency holds the model
-       within 1.33 to 1.67% of the one-bit bench at every corner (signoff run of commit 20badca).
+       within 3.77% of the one-bit bench at every corner in both ranges and both modes.
        The link at a second turnaround is not run.
    * - R5
      - Sixteen words sent once give fewer changes than both 5 mm bits need.
@@ -121,7 +121,7 @@ schematic, and unless a row names another run they come from the signoff run of 
      - The model's reference is a one-bit bench, and one link run per range is timed at slow_cold.
      - With the assist, a link run took 3.0 to 3.5 CPU minutes until the d_cosim decks restored
        trtol (``set xtrtol=7``), and takes at most 2.1 CPU minutes now (slow_cold, slow range), so
-       the link bench allows 6. A model run takes 3.5 CPU minutes at slow_cold. .ci/run on a clean
+       the link bench allows 6. A model run takes 4.4 CPU minutes at slow_cold. .ci/run on a clean
        clone of commit 5e65e1c took 921 s and 94 CPU minutes on 8 cores, and prints its wall time.
        Done.
    * - R13

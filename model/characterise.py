@@ -19,10 +19,8 @@ MODES = (("assist", 1), ("plain", 0))
 ROUTES = (("5mm", "5"), ("1mm", "1"))
 PAIRS = ("00", "01", "10", "11")
 
-# One-bit transistor runs, by range and mode. Each range and each mode is compared once, because
-# a third run would take a model run past 6 CPU minutes at slow_cold. The tables of the two pairs
-# left out still come from the decode runs.
-BIT_RUNS = (("fast", "assist"), ("slow", "plain"))
+# one-bit transistor runs, by range and mode
+BIT_RUNS = tuple((range_name, mode) for range_name, _, _ in RANGES for mode, _ in MODES)
 
 # the sequence of tb/decode_islands.sv: 0 from idle, then 00, 01, 11, 10, 01, and 1 from idle
 SYMBOLS = (0, 0, 1, 1, 0, 1, 1)

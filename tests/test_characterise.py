@@ -285,8 +285,8 @@ def test_comparison_model_missing_a_pair_fails():
 
 
 def test_bit_runs_compare_both_modes():
-    assert {mode for _, mode in characterise.BIT_RUNS} == {mode for mode, _ in characterise.MODES}
-    assert {name for name, _ in characterise.BIT_RUNS} == {name for name, _, _ in characterise.RANGES}
+    assert set(characterise.BIT_RUNS) == {(name, mode) for name, _, _ in characterise.RANGES
+                                          for mode, _ in characterise.MODES}
 
 
 def test_island_programs_are_linked_into_the_run_folder(tmp_path):

@@ -106,7 +106,7 @@ schematic. "by hand" is a single bench run with `signoff sim`, outside CI, on th
 | assist_sink_charge (own row) | 100 to 260 fC | 137 to 211 fC | every corner, both ranges | signoff run, assist |
 | assist_source_charge (own row) | 85 to 210 fC | 116 to 148 fC | every corner, both ranges | signoff run, assist |
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
-| model_latency | 15% | 1.33 to 3.36% | every corner | signoff run, model |
+| model_latency | 15% | 2.21 to 3.77%, worst over both ranges and both modes | every corner | signoff run, model |
 | model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
 | logic_bench | 0 checks | 0 | model at tt | signoff run, logic |
 | logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff run, logic |
@@ -183,7 +183,7 @@ corners follow the transistor corner in these runs, because `signoff sim` does n
 | slow_hot, fast route | 3.14, 5.13 ns | 46.0 to 49.2, 145.0 to 147.1 | 133 to 152, 117 to 118 fC |
 
 A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
-allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 3.5 CPU minutes at
+allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 4.4 CPU minutes at
 slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a clean clone of
 commit 5e65e1c with an empty HOME took 921 s and 94 CPU minutes on 8 cores, with both configurations
 at SIGNOFF PASS and the same figures as the signoff run above, and on commit c44a1ef, with the row
