@@ -64,7 +64,7 @@ width is set by gate delays in a two-stage chain whose stages are charged by I/4
 as 1/I and the pulse charge is about the same in both ranges. With assist high each cell draws a
 static I/2 for its sink mirror, and with assist low it draws nothing.
 
-.. list-table:: tl_assist on a 5 mm route, assist bench, signoff run of commit 5e65e1c (schematic)
+.. list-table:: tl_assist on a 5 mm route, assist bench, signoff run of commit 9982d70 (schematic)
    :header-rows: 1
 
    * - Change
@@ -169,9 +169,9 @@ With assist low the link runs on the encoder's levels alone (the plain link). It
 is at most 9 ns, held by the row latency_fast_plain, and its worst pair on the one-bit bench takes
 8.59 ns at slow_hot (by hand). The slow range of the plain link is run on the one-bit bench only,
 where its worst pair takes 11.59 ns at tt, 12.95 ns at slow_cold, 15.61 ns at slow_hot and 9.85 ns
-at fast_cold (the model command's one-bit runs, signoff run of commit 5e65e1c, extracted array).
+at fast_cold (the model command's one-bit runs, signoff run of commit 9982d70, extracted array).
 The plain link draws 1.325 mA at tt in the fast range, against 1.462 mA with the assist (link
-bench, signoff run of commit 5e65e1c).
+bench, signoff run of commit 9982d70).
 
 Pins
 ----
@@ -241,7 +241,7 @@ Timing
 
 Every figure below is the worst over the word sequence at the shortest turnaround, from transistor
 runs with the extracted tl_dmir array and every other cell as schematic, in the signoff run of commit
-5e65e1c. The assist is high unless the row says otherwise.
+9982d70. The assist is high unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ discharged by the input diode alone, and with it the sink pulse removes most of 
      - 31.46 ns
      - 32.96 ns
 
-The assisted columns come from the bit bench of the signoff run of commit 5e65e1c, and the plain
+The assisted columns come from the bit bench of the signoff run of commit 9982d70, and the plain
 columns from the same bench run by hand (``signoff sim signoff/trilink.toml bit --corner slow_hot
 --at fast=1,0 --at assist=0``). Without the assist the wire never passes a level within a symbol.
 
@@ -378,7 +378,7 @@ The range pins change only while the link is idle. tl_bias lags the wire current
 thresholds, so the wire-to-threshold ratio stays within 0.85 to 1.15 at slow_hot during a change,
 and a word may follow t_settle = 500 ns after the change. The ratio spans 0.80 to 1.21 at tt, 0.76
 to 1.28 at slow_cold and 0.78 to 1.26 at fast_cold, and every symbol decodes at every corner
-(rangeswitch bench, signoff run of commit 5e65e1c, extracted array). Both pins low give a third of
+(rangeswitch bench, signoff run of commit 9982d70, extracted array). Both pins low give a third of
 the slow current, so a start from reset ramps like a range change. tl_tx_ctrl drives range_slow from
 reset onwards, so the pins are one-hot except while island A is held in reset. Island B must leave
 reset at least t_settle after the bias is up. With both pins high both ranges add (52 uA), a code
@@ -458,7 +458,7 @@ a 2.0 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, and
 to their first synchroniser stage only, and data_out a 2.0 ns maximum delay, because it is stable for
 the two synchroniser clocks before it is captured.
 
-.. list-table:: flow results, the signoff run of commit 5e65e1c
+.. list-table:: flow results, the signoff run of commit 9982d70
    :header-rows: 1
 
    * - Controller
@@ -563,9 +563,9 @@ Specification
 
 Every row is held at every corner of signoff/trilink.limits.toml unless the corner column names
 fewer. "extracted array" means the extracted tl_dmir with every other cell as schematic, and
-"schematic" a bench that holds no decoder. Every figure comes from the signoff run of commit 5e65e1c
-(``make test``), which met every row, and the run column names its bench. The one exception is
-dmir_copy_error, from a run of signoff/tl_dmir.toml on the same array made apart from that run.
+"schematic" a bench that holds no decoder. Every figure comes from the signoff run of commit 9982d70
+(``make test``), which met every row, and the run column names its bench. dmir_copy_error comes
+from signoff/tl_dmir.toml in the same .ci/run.
 The assist is high in every transistor row except latency_fast_plain, and model_latency and
 model_bench take the model in both modes.
 
@@ -712,7 +712,7 @@ model_bench take the model in both modes.
      - bit
    * - bit_latency_fast_hot (own row)
      - 6 ns
-     - 5.23 ns (fast range, clean-clone .ci/run of commit c44a1ef)
+     - 5.23 ns (fast range)
      - ff, 105 C, 1.32 V, slow route
      - extracted array
      - bit

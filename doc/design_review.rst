@@ -6,7 +6,7 @@ the first transistor-level cut had run (R13 to R21, and S1 from a second reading
 again once the whole specification stood on transistors (R22 to R25). Each finding below changed the
 plan, and each has the test or run that covers it. The state column gives what has been run in the
 project so far. Figures marked extracted use the drawn tl_dmir array with every other cell as
-schematic, and unless a row names another run they come from the signoff run of commit 5e65e1c.
+schematic, and unless a row names another run they come from the signoff run of commit 9982d70.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ schematic, and unless a row names another run they come from the signoff run of 
      - With the assist, a link run took 3.0 to 3.5 CPU minutes until the d_cosim decks restored
        trtol (``set xtrtol=7``), and takes at most 2.1 CPU minutes now (slow_cold, slow range), so
        the link bench allows 6. A model run takes 4.4 CPU minutes at slow_cold. .ci/run on a clean
-       clone of commit 5e65e1c took 921 s and 94 CPU minutes on 8 cores, and prints its wall time.
+       clone of commit 9982d70 took 947 s and 97 CPU minutes on 8 cores, and prints its wall time.
        Done.
    * - R13
      - Worst link word 10.6 ns at tt in the fast range. Comparator node B idled at 1.11 V and

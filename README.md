@@ -74,11 +74,11 @@ doc/datasheet.rst describes the pins, timing, controllers and model, with the sp
 
 ## Results
 
-"signoff run" is `make test` at commit 5e65e1c on 8 cores, and for the row bit_latency_fast_hot the
-clean-clone .ci/run of commit c44a1ef, which gave every other figure unchanged. Every link, bit,
-trip, rangeswitch and coupling run uses the extracted tl_dmir array, and every other cell (tl_assist
-among them) is simulated from its schematic, so signoff reports the rows as met or missed on the
-schematic. "by hand" is a single bench run with `signoff sim`, outside CI, on the same commit.
+"signoff run" is the signoff run inside the clean-clone .ci/run of commit 9982d70 on 8 cores. Every
+link, bit, trip, rangeswitch and coupling run uses the extracted tl_dmir array, and every other cell
+(tl_assist among them) is simulated from its schematic, so signoff reports the rows as met or missed
+on the schematic. "by hand" is a single bench run with `signoff sim`, outside CI, on the same
+circuits.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -185,9 +185,8 @@ corners follow the transistor corner in these runs, because `signoff sim` does n
 A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
 allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 4.4 CPU minutes at
 slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a clean clone of
-commit 5e65e1c with an empty HOME took 921 s and 94 CPU minutes on 8 cores, with both configurations
-at SIGNOFF PASS and the same figures as the signoff run above, and on commit c44a1ef, with the row
-bit_latency_fast_hot added, 904 s and 92 CPU minutes. .ci/run prints its own wall time.
+commit 9982d70 with an empty HOME took 947 s and 97 CPU minutes on 8 cores, with both configurations
+at SIGNOFF PASS. .ci/run prints its own wall time.
 
 Five planted faults run in every `signoff run`, each a patch applied to a copy of the project:
 
