@@ -6,20 +6,21 @@ ISLANDS := build/islands.vvp build/bit_islands.vvp build/rangeswitch_islands.vvp
 MODEL := model/tl_tx.sv model/tl_rx.sv model/tl_rx_c_element.sv
 MODEL_DEPENDS := $(MODEL) model/tl_params.svh
 CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
+DRAWN := tl_dmir tl_drest tl_enc tl_assist
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all build layout model png params plots link trip bit assist shares logic flow tests signoff test clean
 
 all: build
 
-build: $(ISLANDS) model build/logic.vvp build/logic_reset.vvp layout
+build: $(ISLANDS) model build/logic.vvp build/logic_reset.vvp build/logic_start.vvp layout
 
 # drawn array
-layout: build/layout/tl_dmir.gds
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/tl_dmir.gds: layout/tl_dmir.py
+build/layout/%.gds: layout/%.py layout/sg13.py spice/%.spice
 	@mkdir -p build/layout
-	$(KLAYOUT) -r layout/tl_dmir.py -rd out=$@
+	$(KLAYOUT) -r $< -rd out=$@
 
 # islands of the analog benches, run by d_cosim
 build/%.vvp: tb/%.sv $(wildcard tb/*.svh)
@@ -51,9 +52,14 @@ build/logic_reset.vvp: tb/logic_reset.sv $(CONTROLLERS)
 	@mkdir -p build
 	iverilog -g2012 -s logic_reset -o $@ tb/logic_reset.sv $(CONTROLLERS)
 
-logic: build/logic.vvp build/logic_reset.vvp
+build/logic_start.vvp: tb/logic_start.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
+	@mkdir -p build
+	iverilog -g2012 -s logic_start -o $@ tb/logic_start.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
+
+logic: build/logic.vvp build/logic_reset.vvp build/logic_start.vvp
 	@vvp -n build/logic.vvp +trilink_params=model/params/tt.txt
 	@vvp -n build/logic_reset.vvp
+	@vvp -n build/logic_start.vvp
 
 flow:
 	flow/run.sh
@@ -82,15 +88,15 @@ params:
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)
 
-png: build/layout/tl_dmir.gds
-	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=doc/tl_dmir.png
+png: layout
+	@for cell in $(DRAWN); do $(KLAYOUT) -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; done
 
 tests: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
 	signoff run $(CONFIG)
-	signoff run signoff/tl_dmir.toml
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 test: tests signoff
 

@@ -66,10 +66,10 @@ xra wack_rx wack vss tl_route len=5
 * receive side
 * vdecoder is a 0 V ammeter for the current into the decoder input.
 vdecoder w_far w 0
-xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss tl_rxbias
-xdec w ref0 vcn vcp vcla vclb rq dq vrx vss tl_dec
+xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb hold vrx vss tl_rxbias
+xdec w ref0 vcn vcp vcla vclb hold rq dq vrx vss tl_dec
 xtree rq rq rq rq rx_ack done ackc vrx vss tl_ctree
-xdrive ackc wack_rx vrx vss tl_ackdrv
+xdrive ackc wack_rx vrx vss vrx vss tl_ackdrv
 
 * idle decoders on the other reference legs
 * Each leg sees exactly the load it has in the link, and its wire is held at the idle
@@ -77,9 +77,9 @@ xdrive ackc wack_rx vrx vss tl_ackdrv
 ispare1 vdd wspare1 dc {inom}
 ispare2 vdd wspare2 dc {inom}
 ispare3 vdd wspare3 dc {inom}
-xspare1 wspare1 ref1 vcn vcp vcla vclb rqspare1 dqspare1 vrx vss tl_dec
-xspare2 wspare2 ref2 vcn vcp vcla vclb rqspare2 dqspare2 vrx vss tl_dec
-xspare3 wspare3 ref3 vcn vcp vcla vclb rqspare3 dqspare3 vrx vss tl_dec
+xspare1 wspare1 ref1 vcn vcp vcla vclb hold rqspare1 dqspare1 vrx vss tl_dec
+xspare2 wspare2 ref2 vcn vcp vcla vclb hold rqspare2 dqspare2 vrx vss tl_dec
+xspare3 wspare3 ref3 vcn vcp vcla vclb hold rqspare3 dqspare3 vrx vss tl_dec
 
 * kit loads
 xlack lack ack vltx vss sg13g2_inv_1

@@ -29,7 +29,7 @@ def measure(wave):
         raise MeasureError("bit 3 is not idle when the aggressor starts")
     false_edges = sum(1 for trace in outputs for t in all_edges(time, trace, half) if t >= start)
 
-    wire = column(wave, "w3")
+    wire = column(wave, "w3_local")
     idle = value_at(time, wire, start)
     swing = max(abs(v - idle) for t, v in zip(time, wire) if t >= start)
     return {"false_edges": false_edges, "wire_swing_mv": swing * 1e3}

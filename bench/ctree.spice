@@ -43,7 +43,7 @@ xrx_ack rx_ack rx_ack_a vrx vss sg13g2_buf_2
 
 * completion tree and acknowledge path
 xtree r0 r1 r2 r3 rx_ack done ackc vrx vss tl_ctree
-xdrv ackc wack_rx vrx vss tl_ackdrv
+xdrv ackc wack_rx vrx vss vrx vss tl_ackdrv
 xroute wack_rx wack vss tl_route len=5
 xackrx wack ack vdd vss tl_ackrx
 xload load_ack ack vdd vss sg13g2_buf_2

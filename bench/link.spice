@@ -10,9 +10,28 @@ link bench: four bits with 1 mm and 5 mm routes, islands in d_cosim at the short
 .param tstop = {600n + (1 - fast) * 900n}
 .param assist = 1
 
-* supplies; drivers and loads have their own so that idd holds the link alone
-vvdd vdd 0 {vdd}
-vvrx vrx 0 {vrx}
+* supplies
+* Each island's supply and ground reach the link through 2 ohm, 20 squares of Metal5 (a 200 um
+* strap 10 um wide) at the 0.103 ohm per square of the kit's technology LEF, shunted by 1 nH. The
+* shunt leaves 2 ohm at the acknowledge edges (150 ps) and hands the operating point the ideal
+* rails, which ngspice could not find through the resistors at several corners. The DC drop it
+* leaves out is under 3 mV. The acknowledge driver's last stage has its own pair. Drivers and loads
+* have their own supplies on the ideal ground, so that idd holds the link alone.
+vvdd vdd_grid 0 {vdd}
+rvdd vdd_grid vdd 2
+lvdd vdd_grid vdd 1n
+rvss_tx vss_tx vss 2
+lvss_tx vss_tx vss 1n
+vvrx vrx_grid 0 {vrx}
+rvrx vrx_grid vrx 2
+lvrx vrx_grid vrx 1n
+rvss_rx vss_rx vss 2
+lvss_rx vss_rx vss 1n
+vvack vack_grid 0 {vrx}
+rvack vack_grid vack 2
+lvack vack_grid vack 1n
+rvsack vsack vss 2
+lvsack vsack vss 1n
 vvss vss 0 0
 vdrv vdrv 0 {vdd}
 vdrx vdrx 0 {vrx}
@@ -60,7 +79,7 @@ xbd3 din3 din3_a vdrv vss sg13g2_buf_2
 xback rx_ack rx_ack_a vdrx vss sg13g2_buf_2
 
 * transmitter
-xtx iref range_fast range_slow assist reqin din0 din1 din2 din3 ack w0_tx w1_tx w2_tx w3_tx wbias_tx wack vdd vss tl_tx
+xtx iref range_fast range_slow assist reqin din0 din1 din2 din3 ack w0_tx w1_tx w2_tx w3_tx wbias_tx wack vdd vss_tx tl_tx
 
 * routes
 xr0 w0_tx w0 vss tl_route len=1
@@ -71,7 +90,7 @@ xrb wbias_tx wbias vss tl_route len=5
 xra wack_rx wack vss tl_route len=5
 
 * receiver
-xrx w0 w1 w2 w3 wbias rq0 rq1 rq2 rq3 dq0 dq1 dq2 dq3 done rx_ack wack_rx vrx vss tl_rx
+xrx w0 w1 w2 w3 wbias rq0 rq1 rq2 rq3 dq0 dq1 dq2 dq3 done rx_ack wack_rx vrx vss_rx vack vsack tl_rx
 
 * kit loads
 xlack lack ack vltx vss sg13g2_inv_1
@@ -87,7 +106,7 @@ xldn ldn done vload vss sg13g2_inv_1
 
 .option method=gear
 .save v(vdd) v(vrx) v(reqin) v(din0) v(din1) v(din2) v(din3) v(rq0) v(rq1) v(rq2) v(rq3)
-+ v(dq0) v(dq1) v(dq2) v(dq3) v(done) v(ack) v(finished) i(vvdd) i(vvrx)
++ v(dq0) v(dq1) v(dq2) v(dq3) v(done) v(ack) v(finished) i(vvdd) i(vvrx) i(vvack)
 .tran 20p {tstop} 0 100p
 
 .control
@@ -99,7 +118,8 @@ stop when v(finished) > 0.5
 run
 meas tran idd_tx avg i(vvdd)
 meas tran idd_rx avg i(vvrx)
-let idd_ma = -(idd_tx + idd_rx) * 1e3
+meas tran idd_ack avg i(vvack)
+let idd_ma = -(idd_tx + idd_rx + idd_ack) * 1e3
 print idd_ma
 set wr_singlescale
 set wr_vecnames

@@ -60,12 +60,12 @@ xra wack_rx wack vss tl_route len=5
 
 * receive side
 * vwire and vref are 0 V ammeters for the wire current and the threshold leg.
-xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss tl_rxbias
+xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb hold vrx vss tl_rxbias
 vwire w_rx w 0
 vref ref ref0 0
-xdec w ref vcn vcp vcla vclb rq dq vrx vss tl_dec
+xdec w ref vcn vcp vcla vclb hold rq dq vrx vss tl_dec
 xtree rq rq rq rq rx_ack done ackc vrx vss tl_ctree
-xdrive ackc wack_rx vrx vss tl_ackdrv
+xdrive ackc wack_rx vrx vss vrx vss tl_ackdrv
 
 * idle decoders on the other reference legs
 * Each wire is fed by a copy of an idle encoder's 1x leg, so it follows the range as the
@@ -76,9 +76,9 @@ xspare2a wspare2 vbp vdd vdd sg13_lv_pmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u
 xspare2b wspare2 vbp vdd vdd sg13_lv_pmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xspare3a wspare3 vbp vdd vdd sg13_lv_pmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xspare3b wspare3 vbp vdd vdd sg13_lv_pmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xspare1 wspare1 ref1 vcn vcp vcla vclb rqspare1 dqspare1 vrx vss tl_dec
-xspare2 wspare2 ref2 vcn vcp vcla vclb rqspare2 dqspare2 vrx vss tl_dec
-xspare3 wspare3 ref3 vcn vcp vcla vclb rqspare3 dqspare3 vrx vss tl_dec
+xspare1 wspare1 ref1 vcn vcp vcla vclb hold rqspare1 dqspare1 vrx vss tl_dec
+xspare2 wspare2 ref2 vcn vcp vcla vclb hold rqspare2 dqspare2 vrx vss tl_dec
+xspare3 wspare3 ref3 vcn vcp vcla vclb hold rqspare3 dqspare3 vrx vss tl_dec
 
 * kit loads
 xlack lack ack vltx vss sg13g2_inv_1

@@ -21,23 +21,38 @@ xbs range_slow slowsrc vdd vss sg13g2_buf_2
 xbias iref range_fast range_slow vbp wbias vdd vss tl_bias
 xline wbias wline vss tl_route len=5
 vline wline wrx 0
-xrxb wrx ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss tl_rxbias
+xrxb wrx ref0 ref1 ref2 ref3 vcn vcp vcla vclb hold vrx vss tl_rxbias
 
 * decoder under test
 vref ref ref0 0
-xdec w ref vcn vcp vcla vclb req_out data_out vrx vss tl_dec
+xdec w ref vcn vcp vcla vclb hold req_out data_out vrx vss tl_dec
 
 * other three decoders, wires idle at I
 iw1 vss w1 {inom}
 iw2 vss w2 {inom}
 iw3 vss w3 {inom}
-xdec1 w1 ref1 vcn vcp vcla vclb req_out1 data_out1 vrx vss tl_dec
-xdec2 w2 ref2 vcn vcp vcla vclb req_out2 data_out2 vrx vss tl_dec
-xdec3 w3 ref3 vcn vcp vcla vclb req_out3 data_out3 vrx vss tl_dec
+xdec1 w1 ref1 vcn vcp vcla vclb hold req_out1 data_out1 vrx vss tl_dec
+xdec2 w2 ref2 vcn vcp vcla vclb hold req_out2 data_out2 vrx vss tl_dec
+xdec3 w3 ref3 vcn vcp vcla vclb hold req_out3 data_out3 vrx vss tl_dec
 
 * wire current in units of I, set by vsweep
 vsweep x 0 dc 0
 bw vss w i={inom}*v(x)
+
+* cascode probes
+* A copy of each cascode sits at the real one's terminal voltages, fed from ideal sources, so
+* the margins read the model's vdss whether tl_drest is drawn (its devices split into fingers)
+* or not.
+ena pna 0 xdec.xrest.a 0 1
+enb pnb 0 xdec.xrest.b 0 1
+enca pnca 0 xdec.ca 0 1
+encb pncb 0 xdec.cb 0 1
+enpa pnpa 0 xdec.pa 0 1
+enpb pnpb 0 xdec.pb 0 1
+xpcna pna vcn pnca vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xpcnb pnb vcn pncb vss sg13_lv_nmos w=15u l=0.5u ng=4 ad=2.55p as=3.83p pd=16.36u ps=24.54u
+xpcpa pna vcp pnpa vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpcpb pnb vcp pnpb vrx sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
 
 .option method=gear reltol=1e-4
 .save v(x) v(req_out) v(data_out) v(vrx) v(vdd) v(wbias) v(ref0) v(vcp) v(xdec.xrest.a) v(xdec.xrest.b)
@@ -50,10 +65,10 @@ set num_threads=1
 * Each cascode's margin is its vds less the model's own saturation voltage (psp vdss).
 alter vsweep dc = 1
 op
-let casc_copy_a_mv = 1000*(abs(@n.xdec.xrest.xcna.nsg13_lv_nmos[vds]) - abs(@n.xdec.xrest.xcna.nsg13_lv_nmos[vdss]))
-let casc_copy_b_mv = 1000*(abs(@n.xdec.xrest.xcnb.nsg13_lv_nmos[vds]) - abs(@n.xdec.xrest.xcnb.nsg13_lv_nmos[vdss]))
-let casc_source_a_mv = 1000*(abs(@n.xdec.xrest.xcpa.nsg13_lv_pmos[vds]) - abs(@n.xdec.xrest.xcpa.nsg13_lv_pmos[vdss]))
-let casc_source_b_mv = 1000*(abs(@n.xdec.xrest.xcpb.nsg13_lv_pmos[vds]) - abs(@n.xdec.xrest.xcpb.nsg13_lv_pmos[vdss]))
+let casc_copy_a_mv = 1000*(abs(@n.xpcna.nsg13_lv_nmos[vds]) - abs(@n.xpcna.nsg13_lv_nmos[vdss]))
+let casc_copy_b_mv = 1000*(abs(@n.xpcnb.nsg13_lv_nmos[vds]) - abs(@n.xpcnb.nsg13_lv_nmos[vdss]))
+let casc_source_a_mv = 1000*(abs(@n.xpcpa.nsg13_lv_pmos[vds]) - abs(@n.xpcpa.nsg13_lv_pmos[vdss]))
+let casc_source_b_mv = 1000*(abs(@n.xpcpb.nsg13_lv_pmos[vds]) - abs(@n.xpcpb.nsg13_lv_pmos[vdss]))
 let casc_min_mv = casc_copy_a_mv
 if casc_copy_b_mv < casc_min_mv
   let casc_min_mv = casc_copy_b_mv

@@ -216,6 +216,10 @@ Pins
    * - vrx, vss
      - supply
      - island B supply (1.08 to 1.32 V, independent of vdd) and common ground
+   * - vack, vsack
+     - supply
+     - island B supply and ground of the acknowledge driver's last stage, taken to the island's
+       grid on their own straps
    * - w[3:0], wbias
      - in
      - bit routes and bias line
@@ -380,9 +384,25 @@ and a word may follow t_settle = 500 ns after the change. The ratio spans 0.80 t
 to 1.28 at slow_cold and 0.78 to 1.26 at fast_cold, and every symbol decodes at every corner
 (rangeswitch bench, signoff run of commit 9982d70, extracted array). Both pins low give a third of
 the slow current, so a start from reset ramps like a range change. tl_tx_ctrl drives range_slow from
-reset onwards, so the pins are one-hot except while island A is held in reset. Island B must leave
-reset at least t_settle after the bias is up. With both pins high both ranges add (52 uA), a code
-that decodes but is not used.
+reset onwards, so the pins are one-hot except while island A is held in reset. With both pins high
+both ranges add (52 uA), a code that decodes but is not used.
+
+tl_rx shows no word without a transmitter. A detector in tl_rxbias holds every req_out low (hold)
+until the bias line carries 3.0 uA at tt (1.5 to 4.9 uA over the corners), against the 6 uA of the
+slow range, so a receiver whose island A is unpowered, or whose bias line is down, stays idle and
+done stays low. The hold follows vrx as it ramps. tl_rx_ctrl takes no word before it has seen done
+low once after its reset. The power bench runs the receiver with island A's supply off and vrx on,
+and ramps the two supplies in both orders with both islands in reset, and counts no done edge at
+any corner (START_EDGES). The supplies must ramp over 10 us or more, the ramp that the bench holds.
+Island B must leave reset at least t_settle after the bias is up, and at least four of its clocks
+before island A's first word, which follows island A's own release by one settle count.
+
+Each island's supply and ground reach the macro through 2 ohm in the link and coupling benches,
+which is 20 squares of Metal5 (a 200 um strap 10 um wide) at the 0.103 ohm per square of the kit's
+technology LEF. The acknowledge driver's last stage swings wack with peaks near 10 mA, so it has its
+own pins, vack and vsack, each taken to the island's grid through its own strap. On the decoders'
+rails those peaks would move an idle input node against its ground. The coupling bench reads the
+idle input node against the decoders' own ground: SWING_TEXT.
 
 Controllers
 -----------
@@ -807,6 +827,75 @@ Five planted faults, each a patch applied to a copy of the project, are caught i
    * - tests/faults/rx_ack_follows_done.patch
      - rx_ack follows done instead of the capture
      - logic_bench
+
+Layout
+------
+
+Four leaf cells of one bit are drawn by klayout.db scripts (layout/), each DRC clean in the kit's
+KLayout deck and matched by LVS, and their extracted netlists replace the schematics in every
+transistor run that this sheet quotes. The other cells (tl_bias, tl_rxbias, tl_ackrx, tl_ackdrv and
+tl_c2) are still simulated from their schematics, and the macros' top levels are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Size
+     - Area
+   * - tl_enc
+     - six 12u/1u PMOS units of the 1x and 2x legs in one common-centroid row with end dummies,
+       the steering pairs and their gates
+     - 39.75 x 23.65 um
+     - AREA_ENC um2
+   * - tl_assist
+     - four source units and five sink units in matched rows with dummies, their switches, the
+       delay chain and the gates
+     - 100.14 x 19.42 um
+     - AREA_ASSIST um2
+   * - tl_dmir
+     - the decoder's input diode, copies and threshold sources, common-centroid with dummies
+     - 106.42 x 20.50 um
+     - AREA_DMIR um2
+   * - tl_drest
+     - the comparator cascodes, clamps, restoring gates and bias decoupling of one decoder
+     - 29.59 x 14.90 um
+     - AREA_DREST um2
+
+The areas are the figures of the signoff run of each cell's own configuration. A bit takes about
+3,060 um2 of drawn cells in tl_tx and 2,620 um2 in tl_rx, before tl_bias, tl_rxbias, the completion
+tree and the acknowledge path, which serve all four bits.
+
+The extracted comparator nodes carry less than the schematic with its 3 fF wiring estimates (AC
+admittance at 1 GHz at idle, bench/drest_nodes.spice):
+
+NODE_TABLE
+
+The macros are planned as four bit slices stacked along the bus, each with its encoder and assist
+in tl_tx and its mirror array and restoring gates in tl_rx, placed so that the wire pin sits at the
+slice's route end:
+
+.. code-block:: text
+
+                 tl_tx (island A)                              tl_rx (island B)
+     +------------------------------------+            +------------------------------------+
+     | iref range_fast range_slow  tl_bias|== wbias ===|tl_rxbias                           |
+     |                                    |            |                                    |
+     | data_in[0] -> tl_enc  tl_assist    |== w[0] ====| tl_dmir  tl_drest    -> req_out[0] |
+     | req_in, assist (to every slice)    |            |                      -> data_out[0]|
+     | data_in[1] -> tl_enc  tl_assist    |== w[1] ====| tl_dmir  tl_drest    -> req_out[1] |
+     | data_in[2] -> tl_enc  tl_assist    |== w[2] ====| tl_dmir  tl_drest    -> req_out[2] |
+     | data_in[3] -> tl_enc  tl_assist    |== w[3] ====| tl_dmir  tl_drest    -> req_out[3] |
+     | ack <- tl_ackrx                    |== wack ====| tl_ackdrv  tl_ctree  -> done       |
+     |                                    |            |            vack vsack <- rx_ack    |
+     | vdd, vss straps along the slices   |            | vrx, vss straps along the slices   |
+     +------------------------------------+            +------------------------------------+
+       island pins on the far edge           route pins on the facing edges, in bus order
+                                             with a grounded shield between every two
+
+The route pins keep the bus order of the routes (wbias, w[0] to w[3], wack) with a shield between
+every two, so wack and wbias never sit beside a bit without one. vack and vsack sit at the wack end
+of tl_rx beside tl_ackdrv.
 
 Plots
 -----

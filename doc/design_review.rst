@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by hand calculation against the kit's data, again after
 the first transistor-level cut had run (R13 to R21, and S1 from a second reading of the budgets), and
-again once the whole specification stood on transistors (R22 to R25). Each finding below changed the
+again once the whole specification stood on transistors (R22 to R25), and once more with the
+decoder array drawn (R26 to R32). Each finding below changed the
 plan, and each has the test or run that covers it. The state column gives what has been run in the
 project so far. Figures marked extracted use the drawn tl_dmir array with every other cell as
 schematic, and unless a row names another run they come from the signoff run of commit 9982d70.
@@ -243,6 +244,60 @@ schematic, and unless a row names another run they come from the signoff run of 
        a one fell from 17.44 ns to 15.61 ns (by hand), and the fast range rose from 7.21 ns to 8.59
        ns, because the longer input diode has less transconductance. Coupling bench: 0 false edges,
        input node swing 2.8 to 5.3 mV. Done.
+   * - R26
+     - The model plays back per-pair latencies of a one-bit block run for 1 mm and 5 mm only, from a
+       block run that is nearly its own transistor reference, so a 3 mm route takes one of two tables.
+     - blocks use in a chip
+     - A model from the route's RC per millimetre, the input node's discharge, the assist's charge and
+       the gate delays, characterised from block runs without the reference circuit.
+     - model bench at every corner. Open, not built.
+   * - R27
+     - The model decodes a clean one with vdd at 0 V, takes both range pins high as fast, and has no
+       band around a threshold.
+     - blocks use in a chip
+     - X for every state that the transistors do not define.
+     - model bench with planted model faults. Open, not built.
+   * - R28
+     - The logic bench checks neither t_su nor the four-phase order on island A's pins.
+     - loses margin
+     - A protocol checker on the sender's pins, with a planted fault that removes the presentation
+       state.
+     - logic bench. Open, not built.
+   * - R29
+     - The synchronisers' inputs are unbounded false paths, and the flow counts only routing and
+       antenna violations with one parasitics file for both corners.
+     - loses margin
+     - A max-delay bound with hold false on ack and done, slew, capacitance and fanout violations
+       counted, parasitics per corner.
+     - flow bench. Open, not built.
+   * - R30
+     - With island A unpowered or its bias line down, the wire current is zero and the receiver's
+       bias floats, so a decoder can show a valid zero, and tl_rx_ctrl takes the first done after
+       reset.
+     - blocks words on silicon
+     - A bias detector in tl_rxbias holds every req_out low until the bias line carries 3.0 uA at tt
+       (1.5 to 4.9 uA over the corners, against 6 uA in the slow range), and tl_rx_ctrl captures
+       only after it has seen done low once since reset.
+     - power bench (bench/power.spice), island A off with vrx on and both supplies ramped over 10 us
+       in both orders: START_EDGES. logic_start (tb/logic_start.sv) with done high across the reset
+       release: no capture, then one capture after done falls and rises. Done. A 1 us supply ramp
+       is not covered (doc/failures.rst).
+   * - R31
+     - tl_ackdrv shares vrx and vss with the decoders and discharges a 1.5 pF route in about 150 ps,
+       and every bench has ideal rails.
+     - blocks words on silicon (estimate)
+     - 2 ohm on each island's supply and ground in the link and coupling benches (20 squares of
+       Metal5 at the kit's 0.103 ohm per square), and tl_ackdrv's last stage on its own pins, vack
+       and vsack.
+     - coupling bench prints the idle input node's swing against the decoders' own ground, with
+       the rails in: SWING_TEXT, no false edge. The link rows hold with the rails in. Done.
+   * - R32
+     - The datasheet has no integration section, no supply current per supply, mode and corner, and
+       some figures from older runs.
+     - loses margin (integration)
+     - An integration section, and every figure from one run at the documented commit.
+     - read at review. In part: the start-up order, supply ramp, rails and floorplan are in the
+       datasheet. Open.
 
 Threshold sigma shares
 ----------------------

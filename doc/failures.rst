@@ -156,3 +156,24 @@ Link runs over the CPU budget with the assist
    device is present, so a quarter of the time points were rejected. The d_cosim decks now set xtrtol=7. A
    link run takes 1.3 to 2.1 CPU minutes, its latency moved by under 0.2%, and the whole of .ci/run
    on a clean clone takes 94 CPU minutes.
+
+Bias detector released the hold while vrx ramped
+   The first bias detector of tl_rxbias pulled its node up through a long PMOS against a copy of
+   the bias line, and below about 0.7 V of vrx the PMOS could not lift the node, so the detector
+   read a bias that was not there and every req_out followed vrx up. The detector now mirrors the
+   bias copy up into a node that only the bias drives high, against a long NMOS load, so hold
+   follows vrx from the start of its ramp.
+
+Decoders showed a one while island A's supply came up
+   With the release point at 0.6 to 2 uA of bias line current and island A's supply ramped in
+   1 us, the hold let go while vdd was near 0.55 V. The encoders' steering gates were still below
+   threshold and the thresholds lagged the wires behind the bias line's 18 pF of gates, so the
+   power bench read a one and two done edges. The release point is now 1.5 to 4.9 uA (3.0 at tt),
+   and the power bench ramps each supply over 10 us, which the datasheet states as the shortest
+   supply ramp the link accepts. A 1 us ramp is not covered.
+
+Logic bench released island B after the first word
+   tl_rx_ctrl takes no word before it has seen done low, and the logic bench released island B
+   17 ns after island A's settle count, when the first word was already waiting, so no word was
+   taken and the bench counted 67 failures. Island B now leaves reset four of its clocks before
+   island A's first word, which the datasheet states as the reset order.

@@ -60,15 +60,15 @@ xrw1 w1_tx w1 vss tl_route len=1
 xrb wbias_tx wbias vss tl_route len=5
 
 * receive side
-xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss tl_rxbias
-xdec5 w5 ref0 vcn vcp vcla vclb rq5 dq5 vrx vss tl_dec
-xdec1 w1 ref1 vcn vcp vcla vclb rq1 dq1 vrx vss tl_dec
+xrxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb hold vrx vss tl_rxbias
+xdec5 w5 ref0 vcn vcp vcla vclb hold rq5 dq5 vrx vss tl_dec
+xdec1 w1 ref1 vcn vcp vcla vclb hold rq1 dq1 vrx vss tl_dec
 
 * idle decoders on the other reference legs, wires held at the idle current as in the bit bench
 ispare2 vdd wspare2 dc {inom}
 ispare3 vdd wspare3 dc {inom}
-xspare2 wspare2 ref2 vcn vcp vcla vclb rqspare2 dqspare2 vrx vss tl_dec
-xspare3 wspare3 ref3 vcn vcp vcla vclb rqspare3 dqspare3 vrx vss tl_dec
+xspare2 wspare2 ref2 vcn vcp vcla vclb hold rqspare2 dqspare2 vrx vss tl_dec
+xspare3 wspare3 ref3 vcn vcp vcla vclb hold rqspare3 dqspare3 vrx vss tl_dec
 
 * next stages: the first C-element of the completion tree and kit loads
 xpair rq5 rq1 pair vrx vss tl_c2

@@ -7,6 +7,8 @@ module tl_rx #(
     // the supplies are pins for a chip bench only, the model draws no current
     input  real vrx,
     input  real vss,
+    input  real vack,
+    input  real vsack,
     // verilator lint_on UNUSEDSIGNAL
     input  real w [3:0],
     input  real wbias,

@@ -19,13 +19,27 @@ module tl_rx_ctrl (
     // done synchroniser
     tl_sync done_sync (.clk(clk), .clear_n(reset_n), .d(done), .q(done_seen));
 
+    // first done low
+    // A receiver whose transmitter is not yet up can show done from reset, so no
+    // word is taken before done has been seen low once. primed marks the first
+    // clock on which the synchroniser holds a sample taken after reset.
+    logic primed, armed;
+
+    tl_sync done_primer (.clk(clk), .clear_n(reset_n), .d(1'b1), .q(primed));
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            armed <= 1'b0;
+        else if (primed && !done_seen)
+            armed <= 1'b1;
+
     // capture and acknowledge
     // data_out takes no synchroniser. It settles before done rises and holds
     // until rx_ack rises, so it has been stable for the two synchroniser clocks
     // by the capture edge.
     logic captured, capture;
 
-    assign capture = done_seen && !captured && (!word_valid || word_ready);
+    assign capture = armed && done_seen && !captured && (!word_valid || word_ready);
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin

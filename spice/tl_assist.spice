@@ -83,12 +83,4 @@ xnsnk3 sink vbn vss vss sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16
 xnsnk4 sink vbn vss vss sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * longer than the minimum to cut its off leakage at 105 C
 xssnk w sink_on sink vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-
-* wiring estimate
-cvbn vbn vss 3f
-cstage1 stage1 vss 2f
-cstage2 stage2 vss 2f
-csource source vss 5f
-csink sink vss 5f
-cw w vss 3f
 .ends

@@ -1,4 +1,4 @@
-.subckt tl_drest ca cb pa pb vcn vcp vcla vclb req_out data_out vrx vss
+.subckt tl_drest ca cb pa pb vcn vcp vcla vclb hold req_out data_out vrx vss
 
 * cascodes; the mirror drains sit below them, so each comparator node carries only small devices
 * the copy cascodes are 0.5 um long, because a minimum-length cascode's threshold and length
@@ -23,11 +23,15 @@ xpb1 data_out b vrx vrx sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 xnb2 bp data_out vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
 xpb2 bp data_out vrx vrx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
 
-* req out = nand(not a, b), low only at idle; a high with b low never occurs, so this is the xnor
+* req out = nand(not a, b) + hold, low only at idle; a high with b low never occurs, so this is
+* the xnor. hold from tl_rxbias forces idle while the bias line is down; its series pmos is
+* twice a pull-up so that a valid edge loses little
 xnr1 req_out an nr vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.5p as=1p pd=3.64u ps=7.28u
 xnr2 nr bp vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.5p as=1p pd=3.64u ps=7.28u
-xpr1 req_out an vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
-xpr2 req_out bp vrx vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+xnrh req_out hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpr1 req_out an rh vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+xpr2 req_out bp rh vrx sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=0.76p as=0.76p pd=5.5u ps=5.5u
+xprh rh hold vrx vrx sg13_lv_pmos w=4.48u l=0.13u ng=2 ad=0.76p as=1.52p pd=5.16u ps=10.32u
 
 * decoupling of the shared bias gates, 4u/4u mos capacitors near 0.2 pf each
 xdcn vss vcn vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -35,10 +39,4 @@ xdcla vss vcla vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 xdcp vrx vcp vrx vrx sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdclb vrx vclb vrx vrx sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* wiring estimate
-ca a vss 3f
-cb b vss 3f
-can an vss 1f
-cbp bp vss 1f
-cnr nr vss 1f
 .ends

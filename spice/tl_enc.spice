@@ -39,9 +39,4 @@ xnd1 g1d g1w vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1
 xpd1 g1d g1w vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnd2 g2d g2w vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd2 g2d g2w vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* wiring estimate
-cleg1 leg1 vss 5f
-cleg2 leg2 vss 5f
-cw w vss 5f
 .ends

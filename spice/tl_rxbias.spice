@@ -1,4 +1,4 @@
-.subckt tl_rxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb vrx vss
+.subckt tl_rxbias wbias ref0 ref1 ref2 ref3 vcn vcp vcla vclb hold vrx vss
 * nmos unit 8u/9u: 288 um2 a side holds each leg against the diode near 0.55 % at gm/id 17 (6 ua)
 * the legs are cascoded so that their drains sit at the diode's voltage, see the leg cascode gate
 
@@ -83,6 +83,18 @@ xgbn nb nb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=
 xgbp nb nb vrx vrx sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xgkb nb vclb vclb vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlb1 vclb wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* bias detector: a unit copy of the bias line, mirrored up by four, against a long nmos load
+* hold stays high, and every decoder shows idle, until the mirrored copy wins. It trips at 3.0 ua
+* of bias line current at tt and 1.5 to 4.9 ua over the corners, about half the slow range's
+* 6 ua and under it with 18 % to spare at ff 1.32 v. Only the bias drives ok up, so a line
+* without a transmitter holds, and hold follows vrx while it ramps.
+xhn hm wbias vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xhm hm hm vrx vrx sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xho ok hm vrx vrx sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xhl ok vrx vss vss sg13_lv_nmos w=0.5u l=22u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhn1 hold ok vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhp1 hold ok vrx vrx sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * end dummies
 xdm1 vss vss vss vss sg13_lv_nmos w=8u l=9u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u

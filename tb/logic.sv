@@ -14,7 +14,9 @@ module logic_lane #(
     localparam real T_A = 2.0;
     localparam real T_B = 4.0;
     localparam real T_A_RELEASE = 20.5;
-    localparam real T_B_RELEASE = T_A_RELEASE + SETTLE_CYCLES * T_A + 17.3;
+    // island b leaves reset once the bias has settled, and four of its clocks before island
+    // a's first word, because it takes no word before it has seen done low
+    localparam real T_B_RELEASE = T_A_RELEASE + SETTLE_CYCLES * T_A - 4 * T_B - 0.7;
     localparam real T_TAIL = 500.0;
     localparam real T_LIMIT = 40000.0;
 
@@ -68,7 +70,7 @@ module logic_lane #(
     );
 
     tl_rx rx (
-        .vrx(vrx), .vss(vss), .w(w), .wbias(wbias),
+        .vrx(vrx), .vss(vss), .vack(vrx), .vsack(vss), .w(w), .wbias(wbias),
         .req_out(req_out), .data_out(data_out), .done(done),
         .rx_ack(rx_ack), .wack(wack)
     );

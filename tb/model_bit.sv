@@ -32,7 +32,7 @@ module model_bit;
 
     // every bit on 5 mm, so that done follows bit 2 as the transistor bench's tree does
     tl_rx #(.LONG_ROUTE(4'b1111)) rx (
-        .vrx, .vss, .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
+        .vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
     );
 
     bit_islands islands (.in({ack, done, data_out[2]}), .out(island_out));

@@ -43,7 +43,7 @@ module model_words;
     );
 
     tl_rx #(.LONG_ROUTE(4'b1100)) rx (
-        .vrx, .vss, .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
+        .vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
     );
 
     // bounded wait for ack, counted in simulated time

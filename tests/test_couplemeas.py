@@ -20,8 +20,8 @@ def pulse(when, width, height):
     return lambda t: height if when <= t < when + width else 0.0
 
 
-def coupling_wave(pulses=8, glitches=(), dip=0.02, end=200e-9, names=("time", "v(vrx)", "v(rq3)", "v(dq3)", "v(w3)", "v(agg_tx)")):
-    """glitches: (trace, when, width, height) added to rq3 or dq3; w3 dips by dip after each aggressor edge."""
+def coupling_wave(pulses=8, glitches=(), dip=0.02, end=200e-9, names=("time", "v(vrx)", "v(rq3)", "v(dq3)", "w3_local", "v(agg_tx)")):
+    """glitches: (trace, when, width, height) added to rq3 or dq3; the input node dips by dip after each aggressor edge."""
     edges = [START + k * PERIOD / 2 for k in range(2 * pulses)]
     rows = [" ".join(names)]
     for index in range(int(end / STEP) + 1):
@@ -87,8 +87,14 @@ def test_bit_not_idle_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    names = ("time", "v(vrx)", "v(rq3)", "v(dq3)", "v(w3)", "v(agg)")
+    names = ("time", "v(vrx)", "v(rq3)", "v(dq3)", "w3_local", "v(agg)")
     with pytest.raises(MeasureError, match="agg_tx"):
+        figures(coupling_wave(names=names), tmp_path)
+
+
+def test_input_node_against_the_ideal_ground_fails(tmp_path):
+    names = ("time", "v(vrx)", "v(rq3)", "v(dq3)", "v(w3)", "v(agg_tx)")
+    with pytest.raises(MeasureError, match="w3_local"):
         figures(coupling_wave(names=names), tmp_path)
 
 

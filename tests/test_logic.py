@@ -25,9 +25,10 @@ def clean_output():
 
 
 def test_both_benches_print_their_line(clean_output):
-    assert len(clean_output.splitlines()) == 2
+    assert len(clean_output.splitlines()) == 3
     count(clean_output, "failures")
     count(clean_output, "unknown_outputs")
+    count(clean_output, "start_failures")
 
 
 def test_missing_parameter_file_fails():

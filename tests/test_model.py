@@ -272,7 +272,7 @@ def test_bit_without_wave_file_stops(bit):
 # the wave file's columns are checked through bench/bitmeas.py with a known answer
 STUB = """`timescale 1ns / 1ps
 module tl_rx #(parameter logic [3:0] LONG_ROUTE = 4'b1100) (
-    input real vrx, input real vss, input real w [3:0], input real wbias,
+    input real vrx, input real vss, input real vack, input real vsack, input real w [3:0], input real wbias,
     output logic [3:0] req_out, output logic [3:0] data_out, output logic done,
     input logic rx_ack, output logic wack
 );
@@ -546,7 +546,7 @@ module rx_probe;
     logic done;
     logic wack;
 
-    tl_rx rx (.vrx, .vss, .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack);
+    tl_rx rx (.vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack);
 
     always @(req_out or data_out) $display("bits %0.4f %b %b", $realtime, req_out, data_out);
     always @(done) $display("done %0.4f %b", $realtime, done);

@@ -45,7 +45,7 @@ takes 8.6 ns at slow_hot in the fast range against 4.2 ns with it. assist low gi
 
 tl_bias cascodes every mirror leg to its reference's drain voltage and feeds the bias line from its
 own diode. At a range change the wire path is lagged as much as the threshold path, and island B
-leaves reset t_settle = 500 ns after the bias is up. Both range pins low give a third of the slow
+leaves reset t_settle = 500 ns after the bias is up and before island A's first word. Both range pins low give a third of the slow
 current, so a start from reset ramps like a range change.
 
 The six routes form a shielded metal3 bus: 0.40 um signals, 0.40 um grounded shields at 0.63 um. The
@@ -53,18 +53,27 @@ kit's metal3 extraction rules give 262.7 fF/mm to the planes and shields and an 
 across a shield to the next signal (bench/buscap.py). The kit has no metal resistor model for
 ngspice, so bench/route.spice uses plain R and C elements.
 
-The mirror array of one decoder, tl_dmir, is drawn by layout/tl_dmir.py with the kit's PCells as
-common-centroid rows of unit devices with dummies at both ends (106.4 um x 20.5 um). doc/tl_dmir.png
-is made from the GDS by `make png`.
+A detector in tl_rxbias holds every req_out low until the bias line carries about half its
+slow-range current (3.0 uA at tt, 1.5 to 4.9 uA over the corners), so a receiver without a working
+transmitter shows no word. tl_ackdrv's last stage, which swings the acknowledge route with peaks
+near 10 mA, has its own supply pins (vack, vsack), so its edges do not move the decoders' rails.
+
+Four leaf cells of each bit are drawn by klayout.db scripts in layout/ with the kit's PCells, and
+their extracted netlists replace the schematics in every link, bit, trip, rangeswitch, coupling and
+power run: the decoder's mirror array tl_dmir (common-centroid rows of unit devices with dummies),
+its comparator and restoring gates tl_drest (with nodes A and B kept short), the encoder tl_enc (its
+six mirror units as one common-centroid row) and the charge assist tl_assist. Each has a
+configuration of its own in signoff/ with one row on the cell alone, and its picture in doc/ is made
+from the GDS by `make png`.
 
 ![tl_dmir](doc/tl_dmir.png)
 
 The island controllers tl_tx_ctrl and tl_rx_ctrl (rtl/) are synthesisable SystemVerilog for a 500
 MHz island clock. tl_tx_ctrl presents a word one clock before req_in, synchronises ack in two
 flip-flops, drives range_slow from reset and holds words back for 250 clocks (t_settle) after reset
-and after each range change. tl_rx_ctrl synchronises done, captures data_out, raises rx_ack only
-after the capture and lowers it only after it has seen done low. flow/run.sh takes both through the
-kit's stock OpenROAD flow.
+and after each range change. tl_rx_ctrl synchronises done, takes no word before it has seen done low
+once after reset, captures data_out, raises rx_ack only after the capture and lowers it only after
+it has seen done low. flow/run.sh takes both through the kit's stock OpenROAD flow.
 
 The real-number model (model/) has the pins of tl_tx and tl_rx and reads its levels, trip currents
 and per-pair latencies from model/params/CORNER.txt. model/characterise.py, the `model` bench of
@@ -220,8 +229,8 @@ Run the tests and the whole sign-off, as CI does:
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Verilator, KLayout with the kit's PCells,
 Magic and Netgen (used by `signoff` for LVS and extraction), Yosys and OpenROAD-flow-scripts in
-$FLOW_HOME for the flow, Python 3 with pytest, and `signoff`. `make layout` draws
-build/layout/tl_dmir.gds, which is never committed.
+$FLOW_HOME for the flow, Python 3 with pytest, and `signoff`. `make layout` draws the four drawn
+cells into build/layout/, which is never committed, and `make png` redraws their pictures in doc/.
 
 Other targets: `make bit`, `make trip` and `make assist` run those benches at tt, `make logic` runs
 the logic bench and the reset test, `make flow` the OpenROAD flow of both controllers, and `make
@@ -234,12 +243,12 @@ draws the datasheet's plots from the run folders (it needs matplotlib).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a cell |
-| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, enc, ctree, dmir), the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
+| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
 | tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches |
 | model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
 | rtl/ | the island controllers and their synchroniser |
 | flow/ | the OpenROAD flow script, its configurations and constraints |
-| layout/ | the klayout.db script that draws tl_dmir, and its plot script |
-| signoff/ | the configurations (trilink.toml of kind models, tl_dmir.toml of kind analog), the locked limits and the pending list |
+| layout/ | the klayout.db scripts that draw tl_dmir, tl_drest, tl_enc and tl_assist, their shared helpers (sg13.py), and the plot script |
+| signoff/ | the configurations (trilink.toml of kind models, and tl_dmir.toml, tl_drest.toml, tl_enc.toml and tl_assist.toml of kind analog), the locked limits and the pending list |
 | tests/ | short tests of the measurements, the sigma shares, the characterisation, the model, the logic bench, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and plot script, the design review and the failure notes |
