@@ -393,7 +393,7 @@ slow range, so a receiver whose island A is unpowered, or whose bias line is dow
 done stays low. The hold follows vrx as it ramps. tl_rx_ctrl takes no word before it has seen done
 low once after its reset. The power bench runs the receiver with island A's supply off and vrx on,
 and ramps the two supplies in both orders with both islands in reset, and counts no done edge at
-any corner (START_EDGES). The supplies must ramp over 10 us or more, the ramp that the bench holds.
+any corner (0 edges at every corner in all three cases, the clean-clone CI run of commit 2cd9538). The supplies must ramp over 10 us or more, the ramp that the bench holds.
 Island B must leave reset at least t_settle after the bias is up, and at least four of its clocks
 before island A's first word, which follows island A's own release by one settle count.
 
@@ -402,7 +402,7 @@ which is 20 squares of Metal5 (a 200 um strap 10 um wide) at the 0.103 ohm per s
 technology LEF. The acknowledge driver's last stage swings wack with peaks near 10 mA, so it has its
 own pins, vack and vsack, each taken to the island's grid through its own strap. On the decoders'
 rails those peaks would move an idle input node against its ground. The coupling bench reads the
-idle input node against the decoders' own ground: SWING_TEXT.
+idle input node against the decoders' own ground: 2.8 to 5.4 mV over the corners and both ranges, with no false edge (the clean-clone CI run of commit 2cd9538).
 
 Controllers
 -----------
@@ -847,29 +847,45 @@ tl_c2) are still simulated from their schematics, and the macros' top levels are
      - six 12u/1u PMOS units of the 1x and 2x legs in one common-centroid row with end dummies,
        the steering pairs and their gates
      - 39.75 x 23.65 um
-     - AREA_ENC um2
+     - 940.1 um2
    * - tl_assist
      - four source units and five sink units in matched rows with dummies, their switches, the
        delay chain and the gates
      - 100.14 x 19.42 um
-     - AREA_ASSIST um2
+     - 1,944.7 um2
    * - tl_dmir
      - the decoder's input diode, copies and threshold sources, common-centroid with dummies
      - 106.42 x 20.50 um
-     - AREA_DMIR um2
+     - 2,181.6 um2
    * - tl_drest
      - the comparator cascodes, clamps, restoring gates and bias decoupling of one decoder
      - 29.59 x 14.90 um
-     - AREA_DREST um2
+     - 440.9 um2
 
 The areas are the figures of the signoff run of each cell's own configuration. A bit takes about
-3,060 um2 of drawn cells in tl_tx and 2,620 um2 in tl_rx, before tl_bias, tl_rxbias, the completion
+2,890 um2 of drawn cells in tl_tx and 2,620 um2 in tl_rx, before tl_bias, tl_rxbias, the completion
 tree and the acknowledge path, which serve all four bits.
 
 The extracted comparator nodes carry less than the schematic with its 3 fF wiring estimates (AC
 admittance at 1 GHz at idle, bench/drest_nodes.spice):
 
-NODE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted, four corners and both ranges
+     - Schematic, devices alone (by hand)
+     - Schematic with its 3 fF estimate (by hand)
+   * - A
+     - 11.8 to 12.6 fF
+     - 12.1 to 13.3 fF
+     - 15.1 to 16.3 fF
+   * - B
+     - 27.9 to 30.4 fF
+     - 29.2 to 31.8 fF
+     - 32.2 to 34.8 fF
+
+The extracted figures come from signoff/tl_drest.toml in the clean-clone CI run of commit 2cd9538.
 
 The macros are planned as four bit slices stacked along the bus, each with its encoder and assist
 in tl_tx and its mirror array and restoring gates in tl_rx, placed so that the wire pin sits at the
@@ -925,9 +941,14 @@ The drawn tl_dmir array of one decoder, 106.4 um x 20.5 um.
 Not run and pending
 -------------------
 
-Every row is met, and signoff/pending is empty. latency_fast is met at every corner (4.18 ns at
-slow_hot against 6 ns). The stretch row for the 1.5I threshold's sigma (3.16% of I against 2.5%) is
-missed, and gates nothing.
+Every locked row is met in the clean-clone CI run of commit 2cd9538, which ends SIGNOFF OPEN for trilink only because two
+planted faults are open, and SIGNOFF PASS for tl_dmir, tl_drest, tl_enc and tl_assist. Every link,
+bit, trip, rangeswitch, coupling and power run there used the extracted tl_dmir, tl_drest, tl_enc and
+tl_assist. latency_fast is 4.19 ns and latency_slow 6.06 ns at slow_hot, latency_fast_plain 8.63 ns,
+and the supply 1.489 mA and 0.619 mA at tt. signoff/pending lists the two schematic faults of tl_enc
+and tl_assist, which no longer reach the drawn cells, the 32-bit bus, the crossings (last run before
+these cells were drawn) and the rest of this datasheet's integration section (R32). The other
+figures of this sheet are from the run of commit 9982d70 unless they name another run.
 
 The threshold sigma was also run by hand on the trip bench (slow range, extracted array), with 95%
 bounds from the chi-square distribution:

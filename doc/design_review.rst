@@ -279,7 +279,7 @@ schematic, and unless a row names another run they come from the signoff run of 
        (1.5 to 4.9 uA over the corners, against 6 uA in the slow range), and tl_rx_ctrl captures
        only after it has seen done low once since reset.
      - power bench (bench/power.spice), island A off with vrx on and both supplies ramped over 10 us
-       in both orders: START_EDGES. logic_start (tb/logic_start.sv) with done high across the reset
+       in both orders: 0 done edges at every corner (the clean-clone CI run of commit 2cd9538). logic_start (tb/logic_start.sv) with done high across the reset
        release: no capture, then one capture after done falls and rises. Done. A 1 us supply ramp
        is not covered (doc/failures.rst).
    * - R31
@@ -290,7 +290,7 @@ schematic, and unless a row names another run they come from the signoff run of 
        Metal5 at the kit's 0.103 ohm per square), and tl_ackdrv's last stage on its own pins, vack
        and vsack.
      - coupling bench prints the idle input node's swing against the decoders' own ground, with
-       the rails in: SWING_TEXT, no false edge. The link rows hold with the rails in. Done.
+       the rails in: 2.8 to 5.4 mV (the clean-clone CI run of commit 2cd9538), no false edge. The link rows hold with the rails in. Done.
    * - R32
      - The datasheet has no integration section, no supply current per supply, mode and corner, and
        some figures from older runs.

@@ -177,3 +177,38 @@ Logic bench released island B after the first word
    17 ns after island A's settle count, when the first word was already waiting, so no word was
    taken and the bench counted 67 failures. Island B now leaves reset four of its clocks before
    island A's first word, which the datasheet states as the reset order.
+
+Operating point lost with the rails in
+   With 2 ohm in series with each island's supply and ground, ngspice found no operating point of
+   the link at several corners (tt with vdd 1.08 V and vrx 1.32 V, slow_cold in the fast range) and
+   of the coupling bench at tt, through gmin stepping, source stepping and its transient fallback
+   alike. The same decks converged with the rails at 1 mohm, and a 1 Gohm shunt at every node did
+   not fix every case. Each rail resistor is now shunted by 1 nH, which leaves 2 ohm at the
+   acknowledge edges and gives the operating point the ideal rails.
+
+Drawn encoder added 0.4 ns to the plain link
+   The first drawing of tl_enc ran every net of its steering gates along one channel, so an
+   inverter's input and output lay side by side over most of the cell (6.3 fF between g1w and g1d).
+   The gates are small and interlock make-before-break, so their delays add, and the one-bit
+   latency with the assist low rose from 8.32 ns on the schematic to 8.75 ns at slow_hot
+   (latency_fast_plain 9.08 ns in the link against 9 ns). The gate devices now sit under their
+   switches and no net runs beside one of its own inputs, which cut those nets from 130 fF to 48 fF
+   in all and the one-bit figure to 8.49 ns.
+
+Trip bench lost its cascode margins on the drawn cell
+   The trip bench read each cascode's vds and vdss from the device by its schematic name. In the
+   extracted tl_drest the devices are renumbered and split into fingers, so the deck stopped. A copy
+   of each cascode now sits in the bench at the real one's terminal voltages, fed from ideal
+   sources, and the margins read its vdss.
+
+Schematic faults stopped reaching the simulation
+   The planted faults enc_one_leg_units and assist_short_chain patch the schematics of tl_enc and
+   tl_assist. Once those cells were drawn, every run used their extracted netlists, so the faults
+   changed nothing and signoff reported them as not caught. They stay listed in signoff/pending
+   until each has a form that moves the drawn cell and its schematic together.
+
+Node B above the planned 20 fF
+   The plan put each comparator node under 20 fF. The 15u/0.5u copy cascode that the threshold sigma
+   needed gives node B about 14 fF of its own, so the drawn node reads 28 to 30 fF over the
+   corners, under the schematic's 32 to 35 fF with its wiring estimate that every latency run before
+   the layout assumed. tl_drest's own rows hold node A at 20 fF and node B at 32 fF.

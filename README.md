@@ -83,7 +83,7 @@ doc/datasheet.rst describes the pins, timing, controllers and model, with the sp
 
 ## Results
 
-"signoff run" is the signoff run inside the clean-clone .ci/run of commit 9982d70 on 8 cores. Every
+"signoff run" is the signoff run inside the clean-clone .ci/run of commit 9982d70 on 8 cores, except the rows marked 2cd9538, which come from the clean-clone CI run of commit 2cd9538 with tl_drest, tl_enc and tl_assist drawn and extracted as well. Every
 link, bit, trip, rangeswitch and coupling run uses the extracted tl_dmir array, and every other cell
 (tl_assist among them) is simulated from its schematic, so signoff reports the rows as met or missed
 on the schematic. "by hand" is a single bench run with `signoff sim`, outside CI, on the same
@@ -93,16 +93,20 @@ circuits.
 |---|---|---|---|---|
 | words_typical | 0 words | 0 in both ranges | tt | signoff run |
 | words | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast | 6 ns | 4.18 ns (2.59 at tt, 3.15 slow_cold, 2.00 fast_cold) | slow_hot | signoff run |
-| latency_slow | 20 ns | 6.11 ns (4.35 at tt, 4.98 slow_cold, 3.62 fast_cold) | slow_hot | signoff run |
-| supply_fast | 2.4 mA | 1.462 mA | tt | signoff run |
-| supply_slow | 0.8 mA | 0.599 mA | tt | signoff run |
+| latency_fast | 6 ns | 4.19 ns, all four cells extracted | slow_hot | signoff run, 2cd9538 |
+| latency_slow | 20 ns | 6.06 ns, all four cells extracted | slow_hot | signoff run, 2cd9538 |
+| supply_fast | 2.4 mA | 1.489 mA | tt | signoff run, 2cd9538 |
+| supply_slow | 0.8 mA | 0.619 mA | tt | signoff run, 2cd9538 |
 | threshold_low_sigma | 4% of I | 2.04% of I (100 samples, slow range) | tt | signoff run |
 | threshold_high_sigma | 4% of I | 3.16% of I (100 samples, slow range) | tt | signoff run |
 | threshold stretch rows | 2.5% of I | 2.04% met, 3.16% unmet | tt | signoff run |
 | supplies_tx_low | 0 words | 0 in both ranges | every corner | signoff run |
 | supplies_tx_high | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast_plain (own row, assist low) | 9 ns | 8.63 ns (5.75 at tt, 7.09 slow_cold, 4.57 fast_cold) | slow_hot | signoff run |
+| latency_fast_plain (own row, assist low) | 9 ns | 8.63 ns, all four cells extracted | slow_hot | signoff run, 2cd9538 |
+| start_done_edges (own row, power bench) | 0 edges | 0, island A off and both supply orders | every corner | signoff run, 2cd9538 |
+| tl_drest: node_a_cap, node_b_cap | 20 fF, 32 fF | 12.6 fF, 30.4 fF | slow_hot, extracted | signoff run, 2cd9538 |
+| tl_enc: enc_leg_ratio | 2% | under 0.2% | every corner, extracted | signoff run, 2cd9538 |
+| tl_assist: assist_pulse_charge | 100 to 260 fC | within the window | every corner, extracted | signoff run, 2cd9538 |
 | link_glitches (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
 | bit_symbols (own row) | 0 symbols | 0 in both ranges | every corner | signoff run |
 | bit_latency_fast_hot (own row) | 6 ns | 5.23 ns | ff, 105 C, 1.32 V, slow route | signoff run, bit |
@@ -123,7 +127,7 @@ circuits.
 | flow_setup_slack | 0 ns | 0.224 ns | slow and fast libraries, 5% derate | signoff run, flow |
 | flow_hold_slack | 0 ns | 0.112 ns | slow and fast libraries, 5% derate | signoff run, flow |
 
-Every row of the specification is met, and signoff/pending is empty. The stretch row for the 1.5I
+Every row of the specification is met. signoff/pending lists two planted schematic faults of the drawn tl_enc and tl_assist, which no longer reach any simulation, the 32-bit bus, the crossings and the datasheet's integration section. The clean-clone .ci/run of commit 2cd9538 took 1568 s and 144 CPU minutes on 8 cores, ending SIGNOFF OPEN for trilink (the two faults) and SIGNOFF PASS for the four drawn cells. The stretch row for the 1.5I
 threshold (3.16% of I against 2.5%) is missed and gates nothing.
 
 | Figure | Fast range | Slow range | Corner | Run |
