@@ -1,3 +1,5 @@
+import os
+
 import pya
 
 LAYERS = {
@@ -66,3 +68,19 @@ def unit_cell(layout, device, width, length, fingers):
     return cell
 
 
+
+
+def write(build, path):
+    """draws one cell with build(layout) and writes it to path"""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = build(layout)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+
+    # no time stamps, so that a rebuild gives the same bytes
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
+    box = top.dbbox()
+    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, written to {path}")

@@ -4,7 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sg13 import LAYERS, Drawing, snap, unit_cell  # noqa: E402
+from sg13 import Drawing, LAYERS, snap, unit_cell, write  # noqa: E402
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "tl_assist.spice")
 
@@ -382,19 +382,4 @@ def build(layout):
     return top
 
 
-def main(path):
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = build(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-
-    # no time stamps, so that a rebuild gives the same bytes
-    options = pya.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
-    box = top.dbbox()
-    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, written to {path}")
-
-
-main(globals().get("out", "build/layout/tl_assist.gds"))
+write(build, globals().get("out", "build/layout/tl_assist.gds"))

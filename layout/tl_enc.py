@@ -5,7 +5,7 @@ import pya
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from sg13 import DUMMY, LAYERS, Drawing, centroid_order, snap, unit_cell  # noqa: E402
+from sg13 import DUMMY, Drawing, LAYERS, centroid_order, snap, unit_cell, write  # noqa: E402
 
 SCHEMATIC = os.path.join(HERE, "..", "spice", "tl_enc.spice")
 
@@ -273,19 +273,4 @@ def build(layout):
     return top
 
 
-def main(path):
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = build(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-
-    # no time stamps, so that a rebuild gives the same bytes
-    options = pya.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
-    box = top.dbbox()
-    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, written to {path}")
-
-
-main(globals().get("out", "build/layout/tl_enc.gds"))
+write(build, globals().get("out", "build/layout/tl_enc.gds"))
