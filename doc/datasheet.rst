@@ -803,7 +803,9 @@ slow_hot, 205 mV at fast_cold and 31 mV with fast transistors at 105 C and 1.08 
 at slow_cold and source B at the others.
 
 The array is DRC clean on the kit's KLayout deck and matches its schematic in LVS (signoff/tl_dmir.toml).
-Five planted faults, each a patch applied to a copy of the project, are caught in every signoff run:
+Eight planted faults, each a patch applied to a copy of the project, run in every signoff run. The
+two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
+rebuilds the drawn cell, so the slip reaches the extracted netlist while LVS still matches:
 
 .. list-table::
    :header-rows: 1
@@ -815,15 +817,24 @@ Five planted faults, each a patch applied to a copy of the project, are caught i
      - one leg of tl_rxbias loses a unit
      - threshold_high_window
    * - tests/faults/enc_one_leg_units.patch
-     - tl_enc's 2x leg has two units, so the model's one level equals idle
+     - tl_enc's 2x leg has two units, drawn and in the schematic, so the model's one level equals idle
      - model_bench
    * - tests/faults/assist_short_chain.patch
-     - both delay stages of tl_assist take their leg gates from vss, so the pulse shrinks to a few
-       gate delays (18 to 88 fC of sink)
-     - assist_sink_charge
+     - tl_assist's two delay-chain legs have the 0.13u length of the switch beside them, drawn and in
+       the schematic, so the pulse shrinks (at tt by hand, 71 to 79 fC of source)
+     - assist_source_charge
    * - tests/faults/layout_dmir_short.patch
      - a via shorts two drains of the array
      - LVS of tl_dmir
+   * - tests/faults/layout_drest_short.patch
+     - a Metal1 bar shorts comparator node a to inverter a's output
+     - LVS of tl_drest
+   * - tests/faults/layout_enc_open_leg.patch
+     - the via from one 1x-leg unit's drain to its track is left out
+     - LVS of tl_enc
+   * - tests/faults/layout_assist_short.patch
+     - a stray Via2 shorts start_b to req_in
+     - LVS of tl_assist
    * - tests/faults/rx_ack_follows_done.patch
      - rx_ack follows done instead of the capture
      - logic_bench
@@ -978,16 +989,19 @@ At slow_cold the upper bound of the 1.5I sigma stays inside the 4% limit. Split 
 I against the 2.04% and 3.16% measured, and copy B (1.98%) and the input diode (1.90%) carry most of
 the 1.5I figure.
 
-The crossings of the specification's ranges were run once by hand on commit 5e65e1c with the bit,
-trip, assist and ctree benches: slow_cold at 1.32 V, fast transistors at 105 C and 1.08 V, the slow
-route with fast transistors at -20 C and at 105 C, and the fast route with slow_hot transistors.
-Every symbol decodes, the trips stay within 43.5 to 49.2% and 145.0 to 153.2% of I, and every
-cascode margin stays positive. The assist's pulse is weakest with fast transistors at 105 C, where
-the trip level of its delay chain, an NMOS threshold, is lowest, and its charge falls to 82 to 101
-fC. The window of assist_sink_charge (100 to 260 fC) is held at the four corners only. With the slow
-route as well, the fast-range one-bit latency is 5.23 ns, the longest of any run, and the row
-bit_latency_fast_hot holds it to 6 ns in every signoff run. The fast-hot trip case is held by the
-rows threshold_low_window_fast_hot and threshold_high_window_fast_hot.
+The crossings of the specification's ranges were run once by hand on the drawn cells, all four
+extracted, with the bit, trip, assist and ctree benches: slow_cold at 1.32 V, fast transistors at
+105 C and 1.08 V, the slow route with fast transistors at -20 C and at 105 C, and the fast route with
+slow_hot transistors (README, crossings table). Every symbol decodes, the trips stay within 43.4 to
+49.1% and 145.0 to 153.2% of I, every cascode margin stays positive (least 31 mV), and the encoder's
+one level stays within 0.2% of twice its idle level. The assist's pulse is weakest with fast
+transistors at 105 C, where the trip level of its delay chain, an NMOS threshold, is lowest, and
+its charge falls to 72 to 100 fC of sink and 82 to 92 fC of source. The windows of
+assist_sink_charge and assist_source_charge are held at the four corners only. With the slow route
+as well, the fast-range one-bit latency is 5.21 ns, the longest fast-range figure of any run, and
+the row bit_latency_fast_hot holds it to 6 ns in every signoff run; the slow-range one is 9.76 ns.
+The fast-hot trip case is held by the rows threshold_low_window_fast_hot and
+threshold_high_window_fast_hot.
 
 Not run: the link at a second, slower turnaround, so the model's use of the shortest-turnaround
 latency for slow islands rests on the design review's estimate. The slow range with the assist low

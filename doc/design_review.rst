@@ -397,6 +397,7 @@ own. Each is covered by the run named in its row above.
 - The d_cosim decks restore trtol to 7 (``set xtrtol=7``), which XSPICE lowers to 1 once any A
   device is present. Two link runs moved by under 0.2% in latency and 1% in cycle (R12).
 - The assist's delay chain trips at an NMOS threshold, so its pulse is shortest with fast transistors
-  at 105 C (82 to 101 fC, against 116 to 211 fC at the four corners), found in the crossing runs.
-  With the slow route there the fast-range one-bit latency is 5.23 ns, and the row
+  at 105 C (72 to 100 fC of sink on the drawn cells, against 116 to 211 fC at the four corners),
+  found in the crossing runs. With the slow route there the fast-range one-bit latency is 5.21 ns on
+  the drawn cells, and the row
   bit_latency_fast_hot holds that case to 6 ns in CI (R22).

@@ -204,8 +204,13 @@ Trip bench lost its cascode margins on the drawn cell
 Schematic faults stopped reaching the simulation
    The planted faults enc_one_leg_units and assist_short_chain patch the schematics of tl_enc and
    tl_assist. Once those cells were drawn, every run used their extracted netlists, so the faults
-   changed nothing and signoff reported them as not caught. They stay listed in signoff/pending
-   until each has a form that moves the drawn cell and its schematic together.
+   changed nothing and signoff reported them as not caught. A first try at the assist fault, which
+   moved two gates to vss in both views, did not match in LVS, because the script routes tl_assist's
+   nets by channel. Both layout scripts read their devices and sizes from the schematic, so each
+   fault now changes the schematic only in what the script reads (two fewer units of the 2x leg, and
+   a 0.13u length for the two delay-chain legs) and rebuilds the drawn cell with a build command.
+   Both then pass LVS and DRC in the copy, and at tt by hand model_bench gave 128 failures and the
+   assist's source charge fell to 71 to 79 fC.
 
 Node B above the planned 20 fF
    The plan put each comparator node under 20 fF. The 15u/0.5u copy cascode that the threshold sigma

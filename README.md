@@ -174,26 +174,34 @@ On two link runs compared by hand, the latency moved by 0.02% and 0.18% and the 
 0.7%, with no time reversal, and the runs took 0.36 and 0.69 of the CPU time (slow_hot fast range
 with vdd 1.08 V and vrx 1.32 V, and slow_cold slow range).
 
-The crossings of the specification's ranges were run once by hand on this commit with the bit, trip,
-assist and ctree benches (`signoff sim` with `--at`), and enc at the first two: slow_cold at 1.32 V,
-fast transistors at 105 C and 1.08 V, the slow route with fast transistors at -20 C and at 105 C,
-and the fast route with slow_hot transistors. Every symbol decodes, both thresholds stay within 43.5
-to 49.2% and 145.0 to 153.2% of I, every cascode margin stays positive (least 31 mV), and the
-encoder's levels hold within 2% of I, 2I and 0. The assist's pulse is weakest with fast transistors
-at 105 C, where the chain's trip level (an NMOS threshold) is lowest: its charge falls to 82 to 101
-fC, below the 100 fC that assist_sink_charge holds at the four corners. With the slow route as well,
-the fast-range one-bit latency is 5.23 ns, the longest of any run, so that case stays in CI as the
-row bit_latency_fast_hot (limit 6 ns). The fast-hot trip case stays as the rows
-threshold_low_window_fast_hot and threshold_high_window_fast_hot. The kit's resistor and capacitor
-corners follow the transistor corner in these runs, because `signoff sim` does not cross them.
+The crossings of the specification's ranges were run once by hand on the drawn cells (commit
+11abeb1 with the fault patches of the landing commit, which change no cell), with the bit, trip,
+assist and ctree benches (`signoff sim` with `--at`, no mismatch samples), and enc at the first two:
+slow_cold at 1.32 V, fast transistors at 105 C and 1.08 V, the slow route with fast transistors at
+-20 C and at 105 C (1.32 V), and the fast route with slow_hot transistors. tl_dmir, tl_drest, tl_enc
+and tl_assist were extracted in every run. Every symbol decodes, both thresholds stay within 43.4 to
+49.1% and 145.0 to 153.2% of I, every cascode margin stays positive (least 31 mV), the completion
+tree passes its 16 handshakes, and the encoder's one level stays within 0.2% of twice its idle level
+(zero level under 0.2 uA). The assist's pulse is weakest with fast transistors at 105 C, where the
+chain's trip level (an NMOS threshold) is lowest: its charge falls to 72 to 100 fC of sink and 82 to
+92 fC of source, below the 100 fC and 85 fC that assist_sink_charge and assist_source_charge hold at
+the four corners (before the cells were drawn, 82 to 101 fC of sink). With the slow route as well,
+the fast-range one-bit latency is 5.21 ns, the longest fast-range figure of any run, and the
+slow-range one is 9.76 ns (zero after one; 8.53 ns before the cells were drawn, against 20 ns for
+the link's latency_slow). The fast-range case stays in CI as the row bit_latency_fast_hot (limit 6
+ns), and the fast-hot trip case as the rows threshold_low_window_fast_hot and
+threshold_high_window_fast_hot. The kit's resistor and capacitor corners follow the transistor
+corner in these runs, because `signoff sim` does not cross them.
 
-| Crossing | One-bit worst latency, fast and slow range | Trips, low and high, % of I | Assist charge, sink and source |
-|---|---|---|---|
-| slow_cold at 1.32 V | 2.53, 4.15 ns | 48.2 to 48.2, 147.8 to 147.9 | 178 to 203, 149 to 154 fC |
-| ff at 105 C and 1.08 V | 3.32, 5.45 ns | 45.1 to 46.4, 148.5 to 151.9 | 82 to 99, 89 fC |
-| ff at -20 C, slow route | 2.40, 4.28 ns | 46.9 to 47.2, 149.8 to 150.1 | 141 to 159, 126 to 129 fC |
-| ff at 105 C and 1.32 V, slow route | 5.23, 8.53 ns | 43.5 to 44.8, 151.3 to 153.2 | 83 to 101, 93 fC |
-| slow_hot, fast route | 3.14, 5.13 ns | 46.0 to 49.2, 145.0 to 147.1 | 133 to 152, 117 to 118 fC |
+| Crossing | One-bit worst latency, fast and slow range | Trips, low and high, % of I | Least cascode margin | Assist charge, sink and source | Completion tree cycle |
+|---|---|---|---|---|---|
+| slow_cold at 1.32 V | 2.49, 4.01 ns | 48.2 to 48.2, 147.8 to 147.9 | 184 mV | 164 to 197, 137 to 150 fC | 3.90 ns |
+| ff at 105 C and 1.08 V | 3.21, 5.40 ns | 45.0 to 46.3, 148.5 to 151.9 | 31 mV | 75 to 100, 82 to 92 fC | 3.42 ns |
+| ff at -20 C, slow route | 2.33, 4.06 ns | 46.8 to 47.1, 149.8 to 150.1 | 205 mV | 124 to 150, 111 to 121 fC | 3.26 ns |
+| ff at 105 C and 1.32 V, slow route | 5.21, 9.76 ns | 43.4 to 44.7, 151.3 to 153.2 | 105 mV | 72 to 100, 82 to 92 fC | 3.86 ns |
+| slow_hot, fast route | 3.12, 5.01 ns | 45.9 to 49.1, 145.0 to 147.1 | 47 mV | 127 to 155, 113 to 123 fC | 4.46 ns |
+
+These runs took about 19 CPU minutes in all, outside CI.
 
 A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
 allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 4.4 CPU minutes at
@@ -201,14 +209,19 @@ slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a
 commit 9982d70 with an empty HOME took 947 s and 97 CPU minutes on 8 cores, with both configurations
 at SIGNOFF PASS. .ci/run prints its own wall time.
 
-Five planted faults run in every `signoff run`, each a patch applied to a copy of the project:
+Eight planted faults run in every `signoff run`, each a patch applied to a copy of the project.
+The two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
+rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still matches:
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/rxbias_leg_unit.patch | one leg of tl_rxbias loses a unit | threshold_high_window |
-| tests/faults/enc_one_leg_units.patch | tl_enc's 2x leg has two units, so the model's one level equals idle | model_bench |
-| tests/faults/assist_short_chain.patch | both stages of tl_assist's delay chain charge at once, so the pulse is too short | assist_sink_charge |
+| tests/faults/enc_one_leg_units.patch | tl_enc's 2x leg has two units, drawn and in the schematic, so the model's one level equals idle | model_bench |
+| tests/faults/assist_short_chain.patch | tl_assist's two delay-chain legs have the switch's 0.13u length, drawn and in the schematic, so the pulse is too short | assist_source_charge |
 | tests/faults/layout_dmir_short.patch | a stray via shorts copy A's drain to copy B's in the array | LVS of signoff/tl_dmir.toml |
+| tests/faults/layout_drest_short.patch | a Metal1 bar shorts comparator node a to inverter a's output in tl_drest | LVS of signoff/tl_drest.toml |
+| tests/faults/layout_enc_open_leg.patch | the via that joins one 1x-leg unit's drain to its track in tl_enc is left out | LVS of signoff/tl_enc.toml |
+| tests/faults/layout_assist_short.patch | a stray Via2 shorts start_b to req_in in tl_assist | LVS of signoff/tl_assist.toml |
 | tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
