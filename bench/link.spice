@@ -120,7 +120,10 @@ meas tran idd_tx avg i(vvdd)
 meas tran idd_rx avg i(vvrx)
 meas tran idd_ack avg i(vvack)
 let idd_ma = -(idd_tx + idd_rx + idd_ack) * 1e3
-print idd_ma
+let idd_vdd_ma = -idd_tx * 1e3
+let idd_vrx_ma = -idd_rx * 1e3
+let idd_vack_ma = -idd_ack * 1e3
+print idd_ma idd_vdd_ma idd_vrx_ma idd_vack_ma
 set wr_singlescale
 set wr_vecnames
 wrdata link.txt v(vdd) v(vrx) v(reqin) v(din0) v(din1) v(din2) v(din3) v(rq0) v(rq1) v(rq2) v(rq3) v(dq0) v(dq1) v(dq2) v(dq3) v(done)
