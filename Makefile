@@ -18,9 +18,10 @@ build: $(ISLANDS) model build/logic.vvp build/logic_reset.vvp build/logic_start.
 # drawn array
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
+# The kit's PCell library writes a fixed file name in TMPDIR, so each cell gets its own.
 build/layout/%.gds: layout/%.py layout/sg13.py spice/%.spice
-	@mkdir -p build/layout
-	$(KLAYOUT) -r $< -rd out=$@
+	@mkdir -p build/layout build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $< -rd out=$@
 
 # islands of the analog benches, run by d_cosim
 build/%.vvp: tb/%.sv $(wildcard tb/*.svh)
@@ -89,7 +90,8 @@ plots:
 	$(PYTHON) doc/plots.py $(RUNS)
 
 png: layout
-	@for cell in $(DRAWN); do $(KLAYOUT) -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; done
+	@mkdir -p build/tmp/png
+	@for cell in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp/png $(KLAYOUT) -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; done
 
 tests: build
 	$(PYTHON) -m pytest -q tests

@@ -217,3 +217,11 @@ Node B above the planned 20 fF
    needed gives node B about 14 fF of its own, so the drawn node reads 28 to 30 fF over the
    corners, under the schematic's 32 to 35 fF with its wiring estimate that every latency run before
    the layout assumed. tl_drest's own rows hold node A at 20 fF and node B at 32 fF.
+
+Fault build lost a file of the kit's PCell library
+   A clean-clone CI run reported enc_one_leg_units as not caught, because its rebuild of tl_enc
+   stopped with a missing via_stack_code_pre.py. At start-up the kit's PCell library writes each
+   preprocessed module to a fixed name in the temporary folder and deletes it after import, so two
+   KLayout runs that start together (the two fault builds, or any other layout job on the machine)
+   remove each other's file. Each layout script now runs with a temporary folder of its own under
+   build/tmp.
