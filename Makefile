@@ -9,7 +9,7 @@ CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 DRAWN := tl_dmir tl_drest tl_enc tl_assist
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all build layout model png params plots link trip bit assist shares logic flow tests signoff test clean
+.PHONY: all build layout model png params figures plots link trip bit assist shares logic flow tests signoff test clean
 
 all: build
 
@@ -85,6 +85,11 @@ shares: build
 # documents, from the run folders of the last make signoff
 params:
 	@for corner in $(CORNERS); do cp $(RUNS)/model/$$corner/params.txt model/params/$$corner.txt || exit 1; done
+
+# datasheet tables; RUN_NAME says which run made them
+figures:
+	@test -n "$(RUN_NAME)" || { echo "figures: give RUN_NAME, the run that made $(RUNS)"; exit 1; }
+	$(PYTHON) doc/figures.py $(RUNS:/spec=) "$(RUN_NAME)"
 
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)

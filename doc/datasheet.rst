@@ -1,6 +1,8 @@
 trilink datasheet
 =================
 
+.. |run| replace:: the clean-clone CI run of commit RUNCOMMIT
+
 trilink carries a four-bit word between two clock islands of an IHP SG13G2 chip over one of two
 metal3 route lengths. Each bit crosses its route as a three-level current, and one voltage-mode
 acknowledge wire returns, so a word takes five signal wires and a DC bias line. The link is
@@ -64,37 +66,25 @@ width is set by gate delays in a two-stage chain whose stages are charged by I/4
 as 1/I and the pulse charge is about the same in both ranges. With assist high each cell draws a
 static I/2 for its sink mirror, and with assist low it draws nothing.
 
-.. list-table:: tl_assist on a 5 mm route, assist bench, signoff run of commit 9982d70 (schematic)
+.. list-table:: tl_assist pulses
    :header-rows: 1
 
    * - Change
      - Pulse
      - Current
-     - Width, fast range
-     - Width, slow range
-     - Charge, both ranges
    * - idle to zero
      - sink
      - 2.5I
-     - 1.24 to 1.75 ns
-     - 3.76 to 5.27 ns
-     - 137 to 211 fC
    * - idle to one
      - source
      - 2I
-     - 1.16 to 1.62 ns
-     - 3.56 to 5.03 ns
-     - 116 to 148 fC
    * - zero or one to idle
      - none
      -
-     -
-     -
-     -
 
-The pulse is measured at the encoder end of the route at every corner. Its width is the time for
-which the pulse current exceeds I. The static current per cell is 20.4 to 20.6 uA in the fast range
-and 6.0 to 6.2 uA in the slow range.
+The assist bench (bench/assist.spice) measures each pulse at the encoder end of a 5 mm route at every
+corner. Its width is the time for which the pulse current exceeds I, and its charge and width at
+each corner are in the table of thresholds and assist pulses under Specification.
 
 One pulse size serves both route lengths. A 5 mm bit needs the charge of about 0.9 pF of input
 gates and 262.7 fF/mm of route, and a 1 mm bit about half as much, so on 1 mm the pulse drives the
@@ -159,19 +149,16 @@ shorter than on 5 mm.
      - 19.74 ns
      - by hand, bit
 
-Every run is the one-bit bench (bench/bit.spice) with the extracted array. The 1 mm runs were made
-by hand with ``signoff sim`` on a copy of the bench with its route set to 1 mm, on this commit's
-design, and lost no symbol. The
+Every run is the one-bit bench (bench/bit.spice), on commit 9982d70 with tl_dmir extracted and every
+other cell from its schematic. The 5 mm runs are that commit's signoff run, and the 1 mm runs were
+made by hand with ``signoff sim`` on a copy of the bench with its route set to 1 mm. None lost a
+symbol. The one-bit table under Timing gives the 5 mm figures of |run|. The
 excursion is the decoder input current's largest departure past the symbol's level, in % of I, and a
 negative figure means that the level is not reached before req_in falls.
 
 With assist low the link runs on the encoder's levels alone (the plain link). Its fast-range latency
-is at most 9 ns, held by the row latency_fast_plain, and its worst pair on the one-bit bench takes
-8.59 ns at slow_hot (by hand). The slow range of the plain link is run on the one-bit bench only,
-where its worst pair takes 11.59 ns at tt, 12.95 ns at slow_cold, 15.61 ns at slow_hot and 9.85 ns
-at fast_cold (the model command's one-bit runs, signoff run of commit 9982d70, extracted array).
-The plain link draws 1.325 mA at tt in the fast range, against 1.462 mA with the assist (link
-bench, signoff run of commit 9982d70).
+is at most 9 ns, held by the row latency_fast_plain, and the link tables under Timing give its
+latency, cycle and supply current at each corner. The slow range of the plain link was not run.
 
 Pins
 ----
@@ -240,169 +227,208 @@ Bits 0 and 1 are characterised on 1 mm routes and bits 2 and 3, wack and wbias o
 six routes run as a shielded metal3 bus: 0.40 um signals with 0.40 um grounded shields at 0.63 um,
 262.7 fF/mm and 229 ohm/mm at typical.
 
+Operating conditions
+--------------------
+
+.. list-table:: recommended operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - vdd (island A)
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     -
+   * - vrx and vack (island B)
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     - independent of vdd, vack equal to vrx
+   * - temperature
+     - -20 C
+     - 27 C
+     - 105 C
+     -
+   * - iref
+     -
+     - 10 uA
+     -
+     - sets I, the levels and both thresholds in proportion
+   * - route length, w[3:0], wack and wbias
+     - 1 mm
+     -
+     - 5 mm
+     - shielded metal3 bus, see Integration
+   * - t_su, data_in to req_in
+     - 0.3 ns
+     -
+     -
+     - at the encoder pins
+   * - supply ramp
+     - 10 us
+     -
+     -
+     - either order, both islands in reset
+   * - island clocks
+     -
+     - 500 MHz
+     - 500 MHz
+     - controllers as synthesised (2.0 ns)
+
+.. list-table:: absolute maximum ratings
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Source
+   * - vdd, vrx, vack, or any pin, to vss
+     - 1.5 V
+     - the kit's maximum drain-source voltage of its low-voltage MOS devices (ngspice model files)
+   * - any pin below vss
+     - not given
+     - the kit's documents on this machine give no figure that the design could quote
+
+Nothing outside the recommended conditions was simulated, except the crossings listed in the README
+(slow_cold transistors at 1.32 V, fast transistors at 105 C). Stress beyond 1.32 V was not run.
+
 Timing
 ------
 
-Every figure below is the worst over the word sequence at the shortest turnaround, from transistor
-runs with the extracted tl_dmir array and every other cell as schematic, in the signoff run of commit
-9982d70. The assist is high unless the row says otherwise.
+Every figure in the tables below is the worst over the word sequence at the shortest turnaround, from
+transistor runs in |run|, with tl_dmir, tl_drest, tl_enc and tl_assist extracted and tl_bias,
+tl_rxbias, tl_ackrx, tl_ackdrv, tl_c2 and the kit cells from their schematics. The assist is high
+unless the row says otherwise.
 
-.. list-table::
+.. include:: figures/link.rst
+
+The link runs use bench/link.spice, with 16 words, bits 0 and 1 on 1 mm routes and bits 2 and 3,
+wack and wbias on 5 mm routes. t_su, from data_in to req_in at the encoder pins, must be at least
+0.3 ns, and the bench uses exactly 0.3 ns. The handshake cycle is that of islands that answer within
+0.05 ns. A clocked island adds its synchroniser and register delays on each side.
+
+.. list-table:: drivers and loads of the link bench
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-     - Run
-   * - latency, fast range (limit 6 ns)
-     - 2.59 ns
-     - 3.15 ns
-     - 4.18 ns
-     - 2.00 ns
-     - link
-   * - latency, slow range (limit 20 ns)
-     - 4.35 ns
-     - 4.98 ns
-     - 6.11 ns
-     - 3.62 ns
-     - link
-   * - handshake cycle, fast range
-     - 14.33 ns
-     - 18.71 ns
-     - 19.42 ns
-     - 11.60 ns
-     - link
-   * - handshake cycle, slow range
-     - 27.62 ns
-     - 35.24 ns
-     - 32.58 ns
-     - 24.32 ns
-     - link
-   * - latency, fast range, vdd 1.08 V and vrx 1.32 V
-     - 2.70 ns
-     - 2.88 ns
-     - 4.05 ns
-     - 2.11 ns
-     - link
-   * - latency, fast range, vdd 1.32 V and vrx 1.08 V
-     - 2.69 ns
-     - 2.99 ns
-     - 4.14 ns
-     - 2.10 ns
-     - link
-   * - latency, slow range, vdd 1.08 V and vrx 1.32 V
-     - 4.44 ns
-     - 4.25 ns
-     - 6.03 ns
-     - 3.64 ns
-     - link
-   * - latency, slow range, vdd 1.32 V and vrx 1.08 V
-     - 4.40 ns
-     - 4.89 ns
-     - 6.03 ns
-     - 3.52 ns
-     - link
-   * - latency, fast range, assist low (limit 9 ns)
-     - 5.75 ns
-     - 7.09 ns
-     - 8.63 ns
-     - 4.57 ns
-     - link
-   * - handshake cycle, fast range, assist low
-     - 15.30 ns
-     - 19.68 ns
-     - 22.34 ns
-     - 11.72 ns
-     - link
+   * - Pin
+     - Driver or load
+   * - req_in, data_in[3:0], assist
+     - sg13g2_buf_2 on its own supply at vdd, from island A in d_cosim (40 ps edges, 100 ps delay)
+   * - rx_ack
+     - sg13g2_buf_2 on its own supply at vrx, from island B in d_cosim
+   * - range_fast, range_slow
+     - static, through 1 kohm from vdd or ground
+   * - iref
+     - 10 uA from vdd
+   * - ack
+     - sg13g2_inv_1 input on its own supply at vdd
+   * - req_out[3:0], data_out[3:0], done
+     - sg13g2_inv_1 input each, on its own supply at vrx
+   * - w[3:0], wbias, wack
+     - bench/route.spice, five pi sections of 229 ohm/mm and 262.7 fF/mm at typical, scaled by the
+       corner's rroute and croute
+   * - vdd, vss (A), vrx, vss (B), vack, vsack
+     - 2 ohm each from an ideal source, shunted by 1 nH (20 squares of Metal5)
 
-The link runs use bench/link.spice (16 words, bits 0 and 1 on 1 mm, bits 2 and 3 on 5 mm, kit
-drivers and loads). t_su, from data_in to req_in at the encoder pins, must be at least 0.3 ns, and
-the benches use exactly 0.3 ns. The handshake cycle is that of islands that answer within 0.05 ns. A
-clocked island adds its synchroniser and register delays on each side.
+A four-phase transfer at the pins, with the latency and cycle as the tables count them:
 
-The latency counts from the word's presentation at the encoder pins (t_su before req_in) to the
-later of req_out and data_out of a 5 mm bit. The worst pair is a zero after a one at every corner
-with the assist, and at slow_hot without it. Without the assist the input node and its route are
-discharged by the input diode alone, and with it the sink pulse removes most of that charge.
+.. code-block:: text
 
-.. list-table:: one 5 mm bit at slow_hot, extracted array
-   :header-rows: 1
+                      < t_su >
+   data_in  ==========X====================================================X========
+   req_in   _________________/------------------------\___________________________/-
+   req_out  __________________________/---------------------\_______________________
+   data_out __________________________/---------------------\_______________________
+   done     _____________________________/---------------------\____________________
+   rx_ack   _________________________________/---------------------\________________
+   ack      _____________________________________/---------------------\____________
+                      <--- latency --->
+                             <---------------------- cycle ----------------------->
 
-   * - Figure
-     - Fast range, assist high
-     - Fast range, assist low
-     - Slow range, assist high
-     - Slow range, assist low
-   * - zero after a settled idle
-     - 3.95 ns
-     - 8.32 ns
-     - 5.87 ns
-     - 14.68 ns
-   * - zero after zero
-     - 3.70 ns
-     - 7.73 ns
-     - 5.36 ns
-     - 12.17 ns
-   * - one after zero
-     - 3.74 ns
-     - 6.61 ns
-     - 5.25 ns
-     - 12.72 ns
-   * - zero after one
-     - 4.06 ns
-     - 8.59 ns
-     - 6.09 ns
-     - 15.61 ns
-   * - one after one
-     - 3.33 ns
-     - 5.80 ns
-     - 4.38 ns
-     - 9.70 ns
-   * - wire excursion past the one and zero levels
-     - 28.7%, 28.1% of I
-     - -7.0%, -17.3% of I
-     - 99.8%, 43.9% of I
-     - -10.9%, -24.1% of I
-   * - handshake cycle
-     - 19.01 ns
-     - 21.97 ns
-     - 31.46 ns
-     - 32.96 ns
+The latency counts from the word's presentation (t_su before req_in) to the later of req_out and
+data_out of a 5 mm bit, and the cycle from one rise of req_in to the next. The diagram shows a one,
+and a zero leaves data_out low. data_out moves no later than req_out. req_in falls after ack rises,
+and the outputs return to idle after req_in falls.
 
-The assisted columns come from the bit bench of the signoff run of commit 9982d70, and the plain
-columns from the same bench run by hand (``signoff sim signoff/trilink.toml bit --corner slow_hot
---at fast=1,0 --at assist=0``). Without the assist the wire never passes a level within a symbol.
+The worst pair is a zero after a one at every corner with the assist. Without the assist the input
+node and its route are discharged by the input diode alone, and with it the sink pulse removes most
+of that charge. The one-bit bench (bench/bit.spice) takes one 5 mm bit with its bias chain,
+completion tree and acknowledge path through each pair of successive symbols:
 
-Range and start-up
-------------------
+.. include:: figures/bit.rst
 
-The range pins change only while the link is idle. tl_bias lags the wire current as much as the
-thresholds, so the wire-to-threshold ratio stays within 0.85 to 1.15 at slow_hot during a change,
-and a word may follow t_settle = 500 ns after the change. The ratio spans 0.80 to 1.21 at tt, 0.76
-to 1.28 at slow_cold and 0.78 to 1.26 at fast_cold, and every symbol decodes at every corner
-(rangeswitch bench, signoff run of commit 9982d70, extracted array). Both pins low give a third of
-the slow current, so a start from reset ramps like a range change. tl_tx_ctrl drives range_slow from
-reset onwards, so the pins are one-hot except while island A is held in reset. With both pins high
-both ranges add (52 uA), a code that decodes but is not used.
+The excursion is the decoder input current's largest departure past the symbol's level, in % of I,
+and a negative figure means that the level is not reached before req_in falls.
 
-tl_rx shows no word without a transmitter. A detector in tl_rxbias holds every req_out low (hold)
-until the bias line carries 3.0 uA at tt (1.5 to 4.9 uA over the corners), against the 6 uA of the
-slow range, so a receiver whose island A is unpowered, or whose bias line is down, stays idle and
-done stays low. The hold follows vrx as it ramps. tl_rx_ctrl takes no word before it has seen done
-low once after its reset. The power bench runs the receiver with island A's supply off and vrx on,
-and ramps the two supplies in both orders with both islands in reset, and counts no done edge at
-any corner (0 edges at every corner in all three cases, the clean-clone CI run of commit 2cd9538). The supplies must ramp over 10 us or more, the ramp that the bench holds.
-Island B must leave reset at least t_settle after the bias is up, and at least four of its clocks
-before island A's first word, which follows island A's own release by one settle count.
+Start-up, reset and range
+-------------------------
 
-Each island's supply and ground reach the macro through 2 ohm in the link and coupling benches,
-which is 20 squares of Metal5 (a 200 um strap 10 um wide) at the 0.103 ohm per square of the kit's
-technology LEF. The acknowledge driver's last stage swings wack with peaks near 10 mA, so it has its
-own pins, vack and vsack, each taken to the island's grid through its own strap. On the decoders'
-rails those peaks would move an idle input node against its ground. The coupling bench reads the
-idle input node against the decoders' own ground: 2.8 to 5.4 mV over the corners and both ranges, with no false edge (the clean-clone CI run of commit 2cd9538).
+The link starts in this order:
+
+#. Both islands are held in reset while vdd and vrx ramp, in either order, over 10 us or more.
+   tl_tx_ctrl drives range_slow from reset onwards, so the range pins are one-hot except while
+   island A is held in reset. Both pins low give a third of the slow current, so a start ramps the
+   bias like a range change.
+#. A detector in tl_rxbias holds every req_out low until the bias line carries about half the
+   slow range's 6 uA (3.0 uA at tt, 1.5 to 4.9 uA over the corners, found by hand on the schematic
+   of tl_rxbias), so a receiver whose island A is unpowered, or whose bias line is down, stays
+   idle and done stays low. The hold follows vrx as it ramps.
+#. Island A leaves reset. tl_tx_ctrl counts SETTLE_CYCLES (250 clocks at 500 MHz, t_settle =
+   500 ns) before it takes its first word.
+#. Island B leaves reset at least t_settle after the bias is up, and at least four of its clocks
+   before island A's first word. tl_rx_ctrl takes no word before it has seen done low once after
+   its own reset.
+
+The range pins change only while the link is idle. tl_tx_ctrl moves both pins on one edge and
+restarts its settle count, and a word may follow t_settle after the change. tl_bias lags the wire
+current as much as the thresholds, so the wire-to-threshold ratio stays near 1 during the ramp. With
+both pins high both ranges add (52 uA), a code that decodes but is not used.
+
+.. include:: figures/startup.rst
+
+The rangeswitch bench (bench/rangeswitch.spice) starts one 5 mm bit from reset and changes the range
+each way between words. The power bench (bench/power.spice) runs the receiver with island A's supply
+off and vrx on, and ramps the two supplies in both orders with both islands in reset. The coupling
+bench (bench/coupling.spice) reads an idle 5 mm bit's input node against the decoders' own ground
+while the acknowledge route beside it, across a grounded shield, toggles 16 times with the rails in.
+
+Integration
+-----------
+
+The figures of this sheet hold only for a link placed by these rules.
+
+Routes
+   w[3:0], wbias and wack run as one metal3 bus in the order wbias, w[0] to w[3], wack, with 0.40 um
+   signals and a 0.40 um grounded shield between every two at 0.63 um spacing. Metal2 and metal4
+   must be grounded planes over the whole route, because the 262.7 fF/mm and the 2.28 fF/mm of
+   residual coupling across a shield (bench/buscap.py, from the kit's extraction coefficients)
+   assume them. The resistance is 229 ohm/mm at typical.
+Route lengths
+   The benches run 1 mm and 5 mm routes, which are the shortest and longest that this sheet
+   covers. A route between them is bounded by the two. Longer routes were not run.
+No buffer
+   w[3:0] and wbias carry currents into diode-connected inputs, so no buffer, repeater, level
+   shifter, via resistor or ESD device may sit on them. wack is driven by tl_ackdrv for a 5 mm
+   route and was run without a buffer, which is how it must be placed.
+Ground
+   vss of tl_tx and vss of tl_rx must be one net, because the wire currents return through it.
+Supplies
+   Each island's supply and ground reach the macro through no more than 2 ohm, which is 20 squares
+   of Metal5 (a 200 um strap 10 um wide) at the 0.103 ohm per square of the kit's technology LEF,
+   the value in the link and coupling benches. vack and vsack are taken to island B's grid on their
+   own straps, never through the decoders' vrx and vss, because the acknowledge driver's last stage
+   swings wack with peaks near 10 mA.
+Decoupling
+   The macros hold the decoupling of the decoders' shared bias gates (tl_drest) and no supply
+   decoupling. The benches hold none beyond the straps, so island decoupling is not needed for the
+   figures here. Where an island adds it, it goes on the island grid at the strap ends, and the
+   acknowledge pair gets its own.
+Reference
+   iref takes 10 uA from island A's supply. I, the levels, the thresholds and the assist pulse
+   scale with it.
 
 Controllers
 -----------
@@ -581,226 +607,19 @@ received, under Icarus Verilog and under Verilator.
 Specification
 -------------
 
-Every row is held at every corner of signoff/trilink.limits.toml unless the corner column names
-fewer. "extracted array" means the extracted tl_dmir with every other cell as schematic, and
-"schematic" a bench that holds no decoder. Every figure comes from the signoff run of commit 9982d70
-(``make test``), which met every row, and the run column names its bench. dmir_copy_error comes
-from signoff/tl_dmir.toml in the same .ci/run.
-The assist is high in every transistor row except latency_fast_plain, and model_latency and
-model_bench take the model in both modes.
+Every row is held at every corner of signoff/trilink.limits.toml unless it names fewer, and the
+table gives its worst figure at each corner in |run|. A crossing row (a name that ends in
+fast_hot) runs fast transistors at 105 C and shows under fast_cold. Every transistor run has
+tl_dmir, tl_drest, tl_enc and tl_assist extracted and the other cells from their schematics. The
+assist is high in every transistor row except latency_fast_plain, and model_latency and model_bench
+take the model in both modes. The sigma rows take 100 mismatch samples at tt in the slow range.
 
-.. list-table::
-   :header-rows: 1
+.. include:: figures/spec.rst
 
-   * - Row
-     - Limit
-     - Figure
-     - Corner
-     - Source
-     - Run
-   * - words_typical
-     - 0 words
-     - 0 in both ranges
-     - tt
-     - extracted array
-     - link
-   * - words
-     - 0 words
-     - 0 in both ranges
-     - every corner
-     - extracted array
-     - link
-   * - latency_fast
-     - 6 ns
-     - 4.18 ns
-     - slow_hot (worst)
-     - extracted array
-     - link
-   * - latency_slow
-     - 20 ns
-     - 6.11 ns
-     - slow_hot (worst)
-     - extracted array
-     - link
-   * - latency_fast_plain (own row)
-     - 9 ns
-     - 8.63 ns (assist low)
-     - slow_hot (worst)
-     - extracted array
-     - link
-   * - supply_fast
-     - 2.4 mA
-     - 1.462 mA (1.325 mA with the assist low)
-     - tt
-     - extracted array
-     - link
-   * - supply_slow
-     - 0.8 mA
-     - 0.599 mA
-     - tt
-     - extracted array
-     - link
-   * - threshold_low_sigma
-     - 4% of I
-     - 2.04% of I, 1.79 to 2.37% at 95% (100 samples, slow range)
-     - tt
-     - extracted array
-     - trip
-   * - threshold_high_sigma
-     - 4% of I
-     - 3.16% of I, 2.77 to 3.67% at 95% (100 samples, slow range)
-     - tt
-     - extracted array
-     - trip
-   * - threshold_low_sigma_stretch
-     - 2.5% of I
-     - 2.04% of I
-     - tt
-     - extracted array
-     - trip
-   * - threshold_high_sigma_stretch
-     - 2.5% of I
-     - 3.16% of I, missed (stretch, gates nothing)
-     - tt
-     - extracted array
-     - trip
-   * - supplies_tx_low
-     - 0 words
-     - 0 in both ranges (vdd 1.08 V, vrx 1.32 V)
-     - every corner
-     - extracted array
-     - link
-   * - supplies_tx_high
-     - 0 words
-     - 0 in both ranges (vdd 1.32 V, vrx 1.08 V)
-     - every corner
-     - extracted array
-     - link
-   * - model_latency
-     - 15%
-     - 3.77% (worst)
-     - slow_hot (worst)
-     - model against extracted array
-     - model
-   * - model_bench
-     - 0 checks
-     - 0
-     - every corner
-     - model
-     - model
-   * - logic_bench
-     - 0 checks
-     - 0
-     - tt parameters
-     - model and RTL
-     - logic
-   * - logic_reset
-     - 0 outputs
-     - 0
-     - none (RTL)
-     - RTL
-     - logic
-   * - flow_violations
-     - 0
-     - 0
-     - slow and fast libraries
-     - routed layout
-     - flow
-   * - flow_setup_slack
-     - 0 ns
-     - 0.224 ns
-     - slow and fast libraries
-     - routed layout
-     - flow
-   * - flow_hold_slack
-     - 0 ns
-     - 0.112 ns
-     - slow and fast libraries
-     - routed layout
-     - flow
-   * - link_glitches (own row)
-     - 0 edges
-     - 0 in both ranges
-     - every corner
-     - extracted array
-     - link
-   * - bit_symbols (own row)
-     - 0 symbols
-     - 0 in both ranges
-     - every corner
-     - extracted array
-     - bit
-   * - bit_latency_fast_hot (own row)
-     - 6 ns
-     - 5.23 ns (fast range)
-     - ff, 105 C, 1.32 V, slow route
-     - extracted array
-     - bit
-   * - rangeswitch_words (own row)
-     - 0 symbols
-     - 0
-     - every corner
-     - extracted array
-     - rangeswitch
-   * - bus_coupling (own row)
-     - 0 edges
-     - 0 in both ranges
-     - every corner
-     - extracted array
-     - coupling
-   * - threshold_low_window (own row)
-     - 40 to 60% of I
-     - 44.9 to 49.1% of I
-     - every corner, both ranges
-     - extracted array
-     - trip
-   * - threshold_high_window (own row)
-     - 135 to 165% of I
-     - 145.0 to 150.1% of I
-     - every corner, both ranges
-     - extracted array
-     - trip
-   * - threshold_low_window_fast_hot (own row)
-     - 40 to 60% of I
-     - 45.1% (slow range) and 46.4% (fast range)
-     - ff, 105 C, 1.08 V
-     - extracted array
-     - trip
-   * - threshold_high_window_fast_hot (own row)
-     - 135 to 165% of I
-     - 151.9% (slow range) and 148.5% (fast range)
-     - ff, 105 C, 1.08 V
-     - extracted array
-     - trip
-   * - assist_sink_charge (own row)
-     - 100 to 260 fC
-     - 137 to 211 fC
-     - every corner, both ranges
-     - schematic
-     - assist
-   * - assist_source_charge (own row)
-     - 85 to 210 fC
-     - 116 to 148 fC
-     - every corner, both ranges
-     - schematic
-     - assist
-   * - cascode margin, least of the four decoder cascodes (figure, no row)
-     - none
-     - 27 mV (copy A, fast range)
-     - slow_cold (least)
-     - extracted array
-     - trip
-   * - tl_dmir: dmir_copy_error (own row)
-     - 5%
-     - 1.85%
-     - slow_hot
-     - extracted array
-     - dmir, signoff/tl_dmir.toml
+.. include:: figures/thresholds.rst
 
-The trip bench gives each decoder cascode's margin as its Vds less the PSP model's vdss at idle.
-The least of the four, always in the fast range, is 146 mV at tt, 27 mV at slow_cold, 47 mV at
-slow_hot, 205 mV at fast_cold and 31 mV with fast transistors at 105 C and 1.08 V. Copy A sets it
-at slow_cold and source B at the others.
+The trip bench gives each decoder cascode's margin as its Vds less the PSP model's vdss at idle, and
+the least of the four, always in the fast range, is the margin in the table.
 
 The array is DRC clean on the kit's KLayout deck and matches its schematic in LVS (signoff/tl_dmir.toml).
 Eight planted faults, each a patch applied to a copy of the project, run in every signoff run. The
