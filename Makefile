@@ -44,9 +44,11 @@ build/verilator/model_words: tb/model_words.sv $(MODEL_DEPENDS)
 		--Mdir build/verilator/model_words.obj -o ../model_words tb/model_words.sv $(MODEL)
 
 # controllers around the model at typical, and their reset test
-build/logic.vvp: tb/logic.sv $(CONTROLLERS) $(MODEL_DEPENDS)
+LOGIC_BENCH := tb/logic.sv tb/logic_midword.sv tb/protocol_check.sv
+
+build/logic.vvp: $(LOGIC_BENCH) $(CONTROLLERS) $(MODEL_DEPENDS)
 	@mkdir -p build
-	iverilog -g2012 -I model -s logic_bench -o $@ tb/logic.sv $(CONTROLLERS) $(MODEL)
+	iverilog -g2012 -I model -s logic_bench -o $@ $(LOGIC_BENCH) $(CONTROLLERS) $(MODEL)
 
 build/logic_reset.vvp: tb/logic_reset.sv $(CONTROLLERS)
 	@mkdir -p build

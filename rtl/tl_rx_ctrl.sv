@@ -37,7 +37,12 @@ module tl_rx_ctrl (
     // data_out takes no synchroniser. It settles before done rises and holds
     // until rx_ack rises, so it has been stable for the two synchroniser clocks
     // by the capture edge.
-    logic captured, capture;
+    // A done that is high before the first done low is acknowledged but never
+    // captured. A reset of this island alone can leave island A's word on the
+    // link, and island A would wait for its acknowledge for ever.
+    logic captured, capture, flush;
+
+    assign flush = primed && !armed;
 
     assign capture = armed && done_seen && !captured && (!word_valid || word_ready);
 
@@ -60,6 +65,6 @@ module tl_rx_ctrl (
             else if (!done_seen)
                 captured <= 1'b0;
 
-            rx_ack <= captured && done_seen;
+            rx_ack <= (captured || flush) && done_seen;
         end
 endmodule

@@ -81,6 +81,13 @@ module logic_lane #(
         .word_data(rx_word), .word_valid(rx_valid), .word_ready(rx_ready)
     );
 
+    integer protocol_failures;
+
+    protocol_check sender_pins (
+        .rst_n(rst_a_n), .req_in(req_in), .data_in(data_in), .ack(ack),
+        .failures(protocol_failures)
+    );
+
     // word sequence
     logic [3:0] words [0:WORDS-1];
     integer file_failures = 0;
@@ -244,7 +251,7 @@ module logic_lane #(
         join_any
         disable fork;
 
-        failures = file_failures + word_failures + range_failures + ack_failures;
+        failures = file_failures + word_failures + range_failures + ack_failures + protocol_failures;
         if (received < SENT)
             failures = failures + SENT - received;
         if ($realtime >= T_LIMIT)
@@ -259,6 +266,9 @@ endmodule
 module logic_bench;
     integer early_failures, late_failures;
     logic early_finished, late_finished;
+    integer midword_failures [0:4];
+    integer midword_lost [0:4];
+    logic [4:0] midword_finished;
 
     logic_lane #(.LATE_READY(1'b0), .B_PHASE(0.9)) early (
         .failures(early_failures), .finished(early_finished)
@@ -268,9 +278,25 @@ module logic_bench;
         .failures(late_failures), .finished(late_finished)
     );
 
+    // each island reset alone in mid-word (tb/logic_midword.sv)
+    for (genvar moment = 0; moment < 5; moment++) begin : midword
+        midword_lane #(.MOMENT(moment), .B_PHASE(0.9 + 0.7 * moment)) lane (
+            .failures(midword_failures[moment]), .lost(midword_lost[moment]),
+            .finished(midword_finished[moment])
+        );
+    end
+
+    integer total;
+
     initial begin
-        wait (early_finished === 1'b1 && late_finished === 1'b1);
-        $display("failures = %0d", early_failures + late_failures);
+        wait (early_finished === 1'b1 && late_finished === 1'b1 && midword_finished === 5'h1f);
+        total = early_failures + late_failures;
+        for (int moment = 0; moment < 5; moment++) begin
+            $display("# midword moment %0d: %0d failures, %0d words lost", moment,
+                     midword_failures[moment], midword_lost[moment]);
+            total = total + midword_failures[moment];
+        end
+        $display("failures = %0d", total);
         $finish(0);
     end
 endmodule

@@ -25,16 +25,19 @@ module logic_start;
     integer failures = 0;
 
     initial begin
-        // done high across the reset release, as with no transmitter
+        // done high across the reset release, as with no transmitter or a word
+        // left by a reset of island B alone: acknowledged, never taken
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (HIGH_CYCLES) @(negedge clk);
-        if (captures != 0 || rx_ack !== 1'b0)
+        if (captures != 0 || rx_ack !== 1'b1)
             failures = failures + 1;
 
         // one real word: done low, then high
         done = 1'b0;
         repeat (6) @(negedge clk);
+        if (captures != 0 || rx_ack !== 1'b0)
+            failures = failures + 1;
         data_out = 4'd6;
         done = 1'b1;
         repeat (6) @(negedge clk);

@@ -24,8 +24,9 @@ def clean_output():
     return run_logic(ROOT)
 
 
-def test_both_benches_print_their_line(clean_output):
-    assert len(clean_output.splitlines()) == 3
+def test_every_bench_prints_its_line(clean_output):
+    figures = [line for line in clean_output.splitlines() if not line.startswith("#")]
+    assert len(figures) == 3
     count(clean_output, "failures")
     count(clean_output, "unknown_outputs")
     count(clean_output, "start_failures")
