@@ -22,6 +22,10 @@ export PLACE_DENSITY = 0.4
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# synchroniser links
+# Marked dont_touch right after synthesis, so that no repair step buffers them.
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_sync.tcl
+
 # clock tree
 # The kit's Liberty limits fanout to 8, clock nets included.
 export CTS_CLUSTER_SIZE = 8

@@ -39,7 +39,7 @@ figures=$work/figures.txt
 for design in $designs; do
   settings=$work/$design.env
   orfs "$design" print-RESULTS_DIR print-REPORTS_DIR print-CONTROLLER_SDC \
-    print-SLOW_LIB_FILES print-FAST_LIB_FILES \
+    print-SLOW_LIB_FILES print-FAST_LIB_FILES print-RCX_RULES \
     | sed -E 's/^([A-Z_]+): (.*)$/export \1="\2"/' > "$settings" \
     || fail "$design settings not read" "$settings"
   for corner in slow fast; do
@@ -50,21 +50,28 @@ for design in $designs; do
     if warning=$(grep -m 1 "WARNING STA-" "$log"); then
       fail "$design constraints at $corner: $warning" "$log"
     fi
-    for name in violations setup_slack_ns hold_slack_ns; do
+    for name in violations electrical_violations sync_link_cells setup_slack_ns hold_slack_ns; do
       line=$(grep -E "^$name -?[0-9.]+$" "$log") \
         || fail "$design has no $name at $corner" "$log"
       echo "$design $corner $line" >> "$figures"
     done
+    if ! grep -q "^sync_link_cells 0$" "$log"; then
+      fail "$design has cells between its synchroniser flops at $corner" "$log"
+    fi
   done
 done
 
+# each controller and corner
+sed 's/^/# /' "$figures"
+
 # worst of all; violations add up over the two controllers
 awk '
-  $3 == "violations" { count[$1] = ($1 in count && count[$1] > $4) ? count[$1] : $4 }
+  $3 ~ /violations/ { key = $1 " " $3; count[key] = (key in count && count[key] > $4) ? count[key] : $4 }
   $3 ~ /slack/ { if (!($3 in worst) || $4 < worst[$3]) worst[$3] = $4 }
   END {
-    for (design in count) total += count[design]
-    printf "violations = %d\n", total
+    for (key in count) { split(key, part, " "); total[part[2]] += count[key] }
+    printf "violations = %d\n", total["violations"]
+    printf "electrical_violations = %d\n", total["electrical_violations"]
     printf "setup_slack_ns = %.3f\n", worst["setup_slack_ns"]
     printf "hold_slack_ns = %.3f\n", worst["hold_slack_ns"]
   }' "$figures"

@@ -34,8 +34,11 @@ set_output_delay {*}$island -min 0.0 [get_ports rx_ack]
 set_input_delay 0 -clock clk [get_ports {done data_out[*] rst_n}]
 
 # done comes from the completion tree unclocked into its two-flop
-# synchroniser.
-set_false_path -from [get_ports done] -to [get_pins {done_sync.stage[0]*/D}]
+# synchroniser. Its wire to the first flop is bounded to a quarter period,
+# because it adds to every handshake, and it has no hold check.
+set done_first [get_pins {done_sync.stage[0]*/D}]
+set_max_delay 0.5 -ignore_clock_latency -from [get_ports done] -to $done_first
+set_false_path -hold -from [get_ports done] -to $done_first
 
 # rst_n clears every flop asynchronously, directly or through reset_sync, and
 # is released through the two reset_sync flops, so none of its paths is timed.

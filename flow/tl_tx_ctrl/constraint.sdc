@@ -36,8 +36,11 @@ set_output_delay {*}$island -min 0.0 $link_outputs
 set_input_delay 0 -clock clk [get_ports {ack rst_n}]
 
 # ack comes back from the receiving island unclocked into its two-flop
-# synchroniser.
-set_false_path -from [get_ports ack] -to [get_pins {ack_sync.stage[0]*/D}]
+# synchroniser. Its wire to the first flop is bounded to a quarter period,
+# because it adds to every handshake, and it has no hold check.
+set ack_first [get_pins {ack_sync.stage[0]*/D}]
+set_max_delay 0.5 -ignore_clock_latency -from [get_ports ack] -to $ack_first
+set_false_path -hold -from [get_ports ack] -to $ack_first
 
 # rst_n clears every flop asynchronously, directly or through reset_sync, and
 # is released through the two reset_sync flops, so none of its paths is timed.
