@@ -9,7 +9,7 @@ CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 DRAWN := tl_dmir tl_drest tl_enc tl_assist
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all build layout model png params plots link trip bit assist shares logic flow tests signoff test clean
+.PHONY: all build layout model png params plots link trip bit assist shares logic flow mtbf tests signoff test clean
 
 all: build
 
@@ -65,6 +65,11 @@ logic: build/logic.vvp build/logic_reset.vvp build/logic_start.vvp
 
 flow:
 	flow/run.sh
+
+# synchroniser MTBF at both slow corners, by hand, outside signoff run
+mtbf:
+	signoff sim bench/mtbf.toml mtbf --corner slow_cold --samples 0 -j 1 --out build/mtbf/slow_cold
+	signoff sim bench/mtbf.toml mtbf --corner slow_hot --samples 0 -j 1 --out build/mtbf/slow_hot
 
 # single benches at typical, while designing
 link: build
