@@ -472,25 +472,183 @@ word_valid is set, and rx_ack rises on the next edge. rx_ack falls on the edge o
 synchronised done is seen low. A word not yet taken stalls the capture, and the link waits with done
 high.
 
-The controllers were taken through the kit's stock OpenROAD flow (flow/run.sh, ``make flow``) with
-a 2.0 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, and a 5% derate
-(early 0.95, late 1.05). Each corner was read alone after routing. ack and done have a false path
-to their first synchroniser stage only, and data_out a 2.0 ns maximum delay, because it is stable for
-the two synchroniser clocks before it is captured.
+A done that is already high when tl_rx_ctrl leaves reset is acknowledged but not captured, and the
+first word is taken only after done has been seen low. A false done from an unpowered island A is
+therefore never taken (tl_rx also holds every bit idle while its bias line is down). After a reset of
+island B alone, this acknowledge lets island A finish the handshake of the word left on the link,
+which is lost. Without it the link would wait for ever.
 
-.. list-table:: flow results, the signoff run of commit 9982d70
+Resets
+~~~~~~
+
+Either island can be reset alone while the other runs. Island A's reset drops req_in and data_in at once, so
+the word on the link is ended and may be lost. Island B's reset clears word_valid, so a captured word
+not yet taken is lost, and its rx_ack falls while the acknowledge C-element of tl_rx holds ack high
+until req_in falls. In both cases only the word in flight can be lost, and the following words arrive
+in order and once each.
+
+Verification
+~~~~~~~~~~~~
+
+tb/logic.sv runs both controllers around the model with the typical parameters (``make logic``, row
+logic_bench). Two lanes send the 16 words of bench/words.txt in the slow and then the fast range,
+one with a consumer that is always ready and one that stalls the link, and check the words, the range
+pins and rx_ack. Five more lanes (tb/logic_midword.sv) send eight words and reset one island alone
+during the fourth:
+
+.. list-table:: mid-word resets, each for five clocks of the island
+   :header-rows: 1
+
+   * - Island
+     - Moment
+     - Words lost
+   * - A
+     - one clock after req_in rises, the word on the wire
+     - 1
+   * - A
+     - as ack rises
+     - 0
+   * - B
+     - as done rises, before the capture
+     - 1
+   * - B
+     - just after the capture edge, before rx_ack rises
+     - 1
+   * - B
+     - as ack rises
+     - 0
+
+Each lane fails on a hang, on a word out of order or repeated, and on any lost word other than the one
+in flight. Their failures add into logic_bench.
+
+A protocol checker (tb/protocol_check.sv) watches island A's pins of tl_tx in every lane. It counts a
+rise of req_in less than t_su (0.3 ns) after data_in last changed or with data_in unknown, a change of
+data_in between the rise of req_in and the rise of ack, and any break of the four-phase order: req_in
+rising with ack high or falling with ack low, ack rising with req_in low or falling with req_in high.
+A reset of island A ends the word and its edges are not judged. The planted fault
+tests/faults/tx_no_present.patch removes the presentation state of tl_tx_ctrl, so that data_in and
+req_in change on one edge. By hand on a copy, ``make logic`` gave 102 failures with the fault and 0
+without it, and with the checker's count left out the faulty copy also gave 0.
+
+tb/logic_reset.sv drives random and unknown inputs during reset and counts outputs still unknown
+after it (row logic_reset), and tb/logic_start.sv holds done high across the release of tl_rx_ctrl's
+reset.
+
+Implementation
+~~~~~~~~~~~~~~
+
+The controllers were taken through the kit's stock OpenROAD flow (flow/run.sh, ``make flow``) with
+a 2.0 ns clock and a 5% derate (early 0.95, late 1.05). Each corner is read alone after routing and
+timed on its own extraction of the routed layout: the slow library (1.08 V, 125 C) with worst-case
+RC and the fast library (1.32 V, -40 C) with best-case RC. The OpenRCX rules of the platform are
+scaled on every layer by the process specification's metal spreads, the same as the route model's
+(resistance x1.31 and capacitance x1.15 at worst case, x0.75 and x0.85 at best case).
+
+ack and done reach the first flop of their synchroniser within 0.5 ns (set_max_delay, with no hold
+check), and data_out within 2.0 ns, because it is stable for the two synchroniser clocks before it is
+captured. The net from each synchroniser's first flop to its second is marked dont_touch right after
+synthesis, so no repair step puts a cell on it, and flow/run.sh stops with an error if the routed
+database shows any load on it other than the second flop's D. In the routed netlists of the run below
+every stage[0] Q drives only its stage[1] D (ack_sync, done_sync, done_primer and both reset_sync).
+Slew, capacitance and fanout violations are counted apart from routing and antenna violations, as
+flow.electrical_violations (row flow_electrical_violations).
+
+.. list-table:: flow results, ``signoff sim signoff/trilink.toml flow --corner tt`` on this commit
    :header-rows: 1
 
    * - Controller
      - Corner
      - Setup slack
      - Hold slack
-     - Violations
-   * - tl_tx_ctrl, tl_rx_ctrl
-     - slow and fast
-     - 0.224 ns (worst)
-     - 0.112 ns (worst)
-     - 0 (routing and antenna)
+     - Routing and antenna
+     - Slew, capacitance, fanout
+   * - tl_tx_ctrl
+     - slow, worst-case RC
+     - 0.216 ns
+     - 0.248 ns
+     - 0
+     - 0
+   * - tl_tx_ctrl
+     - fast, best-case RC
+     - 0.386 ns
+     - 0.075 ns
+     - 0
+     - 0
+   * - tl_rx_ctrl
+     - slow, worst-case RC
+     - 0.185 ns
+     - 0.245 ns
+     - 0
+     - 0
+   * - tl_rx_ctrl
+     - fast, best-case RC
+     - 0.385 ns
+     - 0.074 ns
+     - 0
+     - 0
+
+The worst hold slack is on the synchroniser links at the fast corner, now that they carry no delay
+cell. The whole flow took 2.0 CPU minutes.
+
+Synchroniser MTBF
+~~~~~~~~~~~~~~~~~
+
+Each synchroniser is two sg13g2_dfrbpq_1 flops, the first driving the second directly. bench/mtbf.py
+runs bench/mtbf.spice on the kit's transistor netlist of the flop at the corner's models, with the
+second flop and 2 fF as the load and 80 ps clock and data ramps. For each starting level of D it
+bisects the data-to-clock offset at which the flop just takes the new level, then measures clk-to-Q
+at offsets from 0.1 fs to 200 ps past that boundary and fits clk-to-Q = t0 - tau ln(dt) from 10 fs
+to 1 ps. The window is T_w = 2 exp((t0 - t_cq)/tau), taking both sides of the boundary as equal, and
+the resolution time t_r is one 2.0 ns period less the nominal clk-to-Q (t_cq, 200 ps past the
+boundary) and the setup time (the offset at which clk-to-Q is 1.1 t_cq). The MTBF is then::
+
+    MTBF = exp(t_r / tau) / (T_w f_clk f_data)
+
+with f_clk = 500 MHz and f_data = 172 MHz, two edges of ack or done in the shortest handshake cycle
+(11.60 ns at fast_cold). The worse starting level is quoted (``make mtbf``, which runs ``signoff sim
+bench/mtbf.toml mtbf --corner slow_cold`` and the same at slow_hot, about 6 CPU minutes each, outside
+CI):
+
+.. list-table:: synchroniser of two sg13g2_dfrbpq_1 at 500 MHz
+   :header-rows: 1
+
+   * - Corner
+     - tau
+     - T_w
+     - t_cq
+     - Setup
+     - t_r
+     - MTBF
+   * - slow_cold (ss, -20 C, 1.08 V)
+     - 222.2 ps
+     - 43.8 ps
+     - 251.3 ps
+     - 210.3 ps
+     - 1538 ps
+     - 2.7e-4 s
+   * - slow_hot (ss, 105 C, 1.08 V)
+     - 117.6 ps
+     - 46.0 ps
+     - 255.1 ps
+     - 206.6 ps
+     - 1538 ps
+     - 0.12 s
+   * - tt (27 C, 1.2 V), for comparison
+     - 58.7 ps
+     - 26.1 ps
+     - 166.7 ps
+     - 122.0 ps
+     - 1711 ps
+     - 2.0e6 s
+
+The tt row was run the same way with ``--corner tt``. The same figures hold for ack_sync and
+done_sync, which use the same flop and clock. The MTBF of two
+flops at 500 MHz is far too short at the slow corners. At 1.08 V the flop's latch sits at about
+0.54 V when metastable, near the threshold of the ss devices, so tau is large, and largest when cold.
+Each further flop adds about 1.54 ns of resolution, a factor of about 1000 at slow_cold, so by the
+same formula seven flops would be needed for more than ten years. No fix has been chosen, and the controllers still use two
+flops.
+
 
 Model
 -----
@@ -693,7 +851,7 @@ model_bench take the model in both modes.
      - 0
      - tt parameters
      - model and RTL
-     - logic
+     - logic, by hand
    * - logic_reset
      - 0 outputs
      - 0
@@ -703,21 +861,27 @@ model_bench take the model in both modes.
    * - flow_violations
      - 0
      - 0
-     - slow and fast libraries
+     - slow and fast libraries, worst-case and best-case RC
      - routed layout
-     - flow
+     - flow, by hand
+   * - flow_electrical_violations (own row)
+     - 0
+     - 0
+     - slow and fast libraries, worst-case and best-case RC
+     - routed layout
+     - flow, by hand
    * - flow_setup_slack
      - 0 ns
-     - 0.224 ns
-     - slow and fast libraries
+     - 0.185 ns
+     - slow and fast libraries, worst-case and best-case RC
      - routed layout
-     - flow
+     - flow, by hand
    * - flow_hold_slack
      - 0 ns
-     - 0.112 ns
-     - slow and fast libraries
+     - 0.074 ns
+     - slow and fast libraries, worst-case and best-case RC
      - routed layout
-     - flow
+     - flow, by hand
    * - link_glitches (own row)
      - 0 edges
      - 0 in both ranges
@@ -837,6 +1001,9 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist while LVS sti
      - LVS of tl_assist
    * - tests/faults/rx_ack_follows_done.patch
      - rx_ack follows done instead of the capture
+     - logic_bench
+   * - tests/faults/tx_no_present.patch
+     - data_in and req_in change on one edge, with no presentation state
      - logic_bench
 
 Layout

@@ -262,14 +262,23 @@ schematic, and unless a row names another run they come from the signoff run of 
      - loses margin
      - A protocol checker on the sender's pins, with a planted fault that removes the presentation
        state.
-     - logic bench. Open, not built.
+     - tb/protocol_check.sv in every lane of the logic bench, with lanes that reset each island
+       alone in mid-word. logic_bench gives 0 failures (``signoff sim``, logic), and
+       tx_no_present.patch gives 102 by hand with ``make logic`` on a copy. The mid-word resets
+       found that a reset of island B before its capture stopped the link, and tl_rx_ctrl now
+       acknowledges such a word without taking it (doc/failures.rst). Done.
    * - R29
      - The synchronisers' inputs are unbounded false paths, and the flow counts only routing and
        antenna violations with one parasitics file for both corners.
      - loses margin
      - A max-delay bound with hold false on ack and done, slew, capacitance and fanout violations
        counted, parasitics per corner.
-     - flow bench. Open, not built.
+     - flow bench (``signoff sim``, flow): ack and done bounded to 0.5 ns with no hold check,
+       synchroniser links dont_touch and checked in the routed database, slow library on
+       worst-case and fast library on best-case RC extraction, 0 routing and antenna and 0
+       electrical violations, setup slack 0.185 ns and hold slack 0.074 ns. Done. The MTBF
+       (``make mtbf``, by hand) is 2.7e-4 s at slow_cold and 0.12 s at slow_hot for two flops at
+       500 MHz, far too short. Open, no fix chosen (signoff/pending).
    * - R30
      - With island A unpowered or its bias line down, the wire current is zero and the receiver's
        bias floats, so a decoder can show a valid zero, and tl_rx_ctrl takes the first done after

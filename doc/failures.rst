@@ -217,3 +217,28 @@ Node B above the planned 20 fF
    needed gives node B about 14 fF of its own, so the drawn node reads 28 to 30 fF over the
    corners, under the schematic's 32 to 35 fF with its wiring estimate that every latency run before
    the layout assumed. tl_drest's own rows hold node A at 20 fF and node B at 32 fF.
+
+Island B's reset in mid-word stopped the link
+   tl_rx_ctrl takes no word before it has seen done low once after reset, so that a false done
+   from an unpowered island A is never captured. When island B alone was reset as done rose, or
+   after its capture but before rx_ack rose, done stayed high with island A waiting for ack, and
+   neither side moved again: the mid-word lane of the logic bench received three of eight words and
+   timed out. tl_rx_ctrl now raises rx_ack, without a capture, for a done that is already high when
+   it leaves reset, and lowers it once done falls. Island A then ends the handshake and the word in
+   flight is the only one lost. tb/logic_start.sv checks that such a done is acknowledged and never
+   taken.
+
+Hold repair put delay cells between the synchroniser flops
+   With a 0.1 ns hold margin the flow's hold repair met the short path from each synchroniser's first
+   flop to its second with a delay cell (sg13g2_dlygate4sd3_1 on every synchroniser of both
+   controllers), which takes resolution time from the first flop. Those nets are now dont_touch from
+   synthesis on, and flow/run.sh fails if any cell sits on them after routing. The hold slack of the
+   links is then 0.074 ns at the fast corner.
+
+Two-flop synchronisers at the slow corners
+   A transistor run of the kit's sg13g2_dfrbpq_1 at ss and 1.08 V (bench/mtbf.spice) gives a
+   resolution time constant of 222 ps at -20 C and 118 ps at 105 C. With one 2.0 ns period less
+   clk-to-Q and setup left to resolve, the MTBF of the two-flop synchronisers is 2.7e-4 s at
+   slow_cold and 0.12 s at slow_hot. When
+   metastable the latch sits near 0.54 V, close to the threshold of the slow devices. No fix has
+   been chosen. The datasheet gives the depth that the same formula asks for.

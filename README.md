@@ -73,7 +73,11 @@ MHz island clock. tl_tx_ctrl presents a word one clock before req_in, synchronis
 flip-flops, drives range_slow from reset and holds words back for 250 clocks (t_settle) after reset
 and after each range change. tl_rx_ctrl synchronises done, takes no word before it has seen done low
 once after reset, captures data_out, raises rx_ack only after the capture and lowers it only after
-it has seen done low. flow/run.sh takes both through the kit's stock OpenROAD flow.
+it has seen done low. A done already high when it leaves reset is acknowledged without a capture, so
+a reset of island B alone in mid-word loses at most the word in flight instead of stopping the link.
+The logic bench checks island A's pins of tl_tx with a protocol checker (t_su and the four-phase
+order) and resets each island alone in mid-word. flow/run.sh takes both through the kit's stock
+OpenROAD flow and times the slow library on worst-case and the fast library on best-case RC.
 
 The real-number model (model/) has the pins of tl_tx and tl_rx and reads its levels, trip currents
 and per-pair latencies from model/params/CORNER.txt. model/characterise.py, the `model` bench of
@@ -121,11 +125,12 @@ circuits.
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
 | model_latency | 15% | 2.21 to 3.77%, worst over both ranges and both modes | every corner | signoff run, model |
 | model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
-| logic_bench | 0 checks | 0 | model at tt | signoff run, logic |
-| logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff run, logic |
-| flow_violations | 0 | 0 | slow and fast libraries | signoff run, flow |
-| flow_setup_slack | 0 ns | 0.224 ns | slow and fast libraries, 5% derate | signoff run, flow |
-| flow_hold_slack | 0 ns | 0.112 ns | slow and fast libraries, 5% derate | signoff run, flow |
+| logic_bench | 0 checks | 0, protocol checker and mid-word resets included | model at tt | signoff sim, logic |
+| logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff sim, logic |
+| flow_violations | 0 | 0 (routing and antenna) | slow with worst-case RC, fast with best-case RC | signoff sim, flow |
+| flow_electrical_violations (own row) | 0 | 0 (slew, capacitance, fanout) | slow with worst-case RC, fast with best-case RC | signoff sim, flow |
+| flow_setup_slack | 0 ns | 0.185 ns | slow with worst-case RC, fast with best-case RC, 5% derate | signoff sim, flow |
+| flow_hold_slack | 0 ns | 0.074 ns | slow with worst-case RC, fast with best-case RC, 5% derate | signoff sim, flow |
 
 Every row of the specification is met. signoff/pending lists two planted schematic faults of the drawn tl_enc and tl_assist, which no longer reach any simulation, the 32-bit bus, the crossings and the datasheet's integration section. The clean-clone .ci/run of commit 2cd9538 took 1568 s and 144 CPU minutes on 8 cores, ending SIGNOFF OPEN for trilink (the two faults) and SIGNOFF PASS for the four drawn cells. The stretch row for the 1.5I
 threshold (3.16% of I against 2.5%) is missed and gates nothing.
@@ -149,6 +154,7 @@ threshold (3.16% of I against 2.5%) is missed and gates nothing.
 | trip sigma, low and high, 300 samples, seed 11 | | 2.03% [1.88, 2.20] and 3.09% [2.86, 3.36] of I | tt | by hand, trip |
 | trip sigma, low and high, 100 samples, seed 13 | | 2.55% [2.24, 2.97] and 3.28% [2.88, 3.81] of I | slow_cold | by hand, trip |
 | root sum of the device-group shares of the trip sigma | | 1.97% and 3.10% of I | tt | by hand, `make shares` |
+| synchroniser MTBF, two sg13g2_dfrbpq_1 at 500 MHz (tau 222 ps and 118 ps) | 2.7e-4 s and 0.12 s, far too short (signoff/pending) | | slow_cold and slow_hot | by hand, `make mtbf` |
 | range switch, wire to threshold ratio | 0.85 to 1.02 (to fast) | 0.96 to 1.15 (to slow) | slow_hot | signoff run, rangeswitch |
 | the same | 0.76 to 0.98 | 0.97 to 1.28 | slow_cold | signoff run, rangeswitch |
 | idle bit's input node swing, wack toggling | 2.8 to 3.9 mV | 4.1 to 5.3 mV | every corner | signoff run, coupling |
@@ -223,6 +229,7 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still
 | tests/faults/layout_enc_open_leg.patch | the via that joins one 1x-leg unit's drain to its track in tl_enc is left out | LVS of signoff/tl_enc.toml |
 | tests/faults/layout_assist_short.patch | a stray Via2 shorts start_b to req_in in tl_assist | LVS of signoff/tl_assist.toml |
 | tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
+| tests/faults/tx_no_present.patch | tl_tx_ctrl loses its presentation state, so data_in and req_in change on one edge | logic_bench |
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
@@ -250,7 +257,8 @@ $FLOW_HOME for the flow, Python 3 with pytest, and `signoff`. `make layout` draw
 cells into build/layout/, which is never committed, and `make png` redraws their pictures in doc/.
 
 Other targets: `make bit`, `make trip` and `make assist` run those benches at tt, `make logic` runs
-the logic bench and the reset test, `make flow` the OpenROAD flow of both controllers, and `make
+the logic bench and the reset test, `make flow` the OpenROAD flow of both controllers, `make mtbf`
+the synchronisers' MTBF at the slow corners (outside CI), and `make
 shares` the device-group shares of the trip sigma (about 13 CPU minutes, outside CI). After `make
 signoff`, `make params` copies each corner's model parameters into model/params/, and `make plots`
 draws the datasheet's plots from the run folders (it needs matplotlib).
@@ -260,12 +268,12 @@ draws the datasheet's plots from the run folders (it needs matplotlib).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a cell |
-| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
-| tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches |
+| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the route model and its capacitance script, the measurements, the word sequence, the trip sigma shares (tripshare.py with its configuration tripshare.toml), and the synchroniser MTBF (mtbf.spice and mtbf.py with their configuration mtbf.toml) |
+| tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches with the protocol checker |
 | model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
 | rtl/ | the island controllers and their synchroniser |
 | flow/ | the OpenROAD flow script, its configurations and constraints |
 | layout/ | the klayout.db scripts that draw tl_dmir, tl_drest, tl_enc and tl_assist, their shared helpers (sg13.py), and the plot script |
 | signoff/ | the configurations (trilink.toml of kind models, and tl_dmir.toml, tl_drest.toml, tl_enc.toml and tl_assist.toml of kind analog), the locked limits and the pending list |
-| tests/ | short tests of the measurements, the sigma shares, the characterisation, the model, the logic bench, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | short tests of the measurements, the sigma shares, the characterisation, the model, the logic bench, the MTBF script, the capacitance script and the word sequence, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and plot script, the design review and the failure notes |
