@@ -2,8 +2,7 @@ mtbf bench: data-to-clock offset sweep of the synchroniser's first flop
 
 * The first flop drives the second one's D directly, as in tl_sync. The clock
 * rises at 1 ns and at tclk, and D moves from level to !level dt before the
-* second edge. Clock and data ramps are 80 ps, about the slew of the kit's
-* clock buffers at ss and 1.08 V.
+* second edge. Clock and data ramps are 80 ps from rail to rail.
 .param level = 0
 .param dt = 100p
 .param tclk = 3n
@@ -30,8 +29,8 @@ cwire q 0 2f
 .control
 set num_threads=1
 
-* Vectors made before the first run live in the constant plot and outlast every
-* later run; one first made after a run is lost with that run's plot.
+* Every vector is made before the first run. One first made after a run belongs
+* to that run's plot and is no longer found after the next run.
 let half = 0
 let new = 0
 let lo = 0
