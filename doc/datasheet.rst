@@ -91,70 +91,62 @@ gates and 262.7 fF/mm of route, and a 1 mm bit about half as much, so on 1 mm th
 wire further past its level. Every symbol still decodes, and the handshake cycle on 1 mm stays
 shorter than on 5 mm.
 
-.. list-table:: one bit with the assist, 5 mm against 1 mm
+.. list-table:: one bit with the assist on a 1 mm route, by hand
    :header-rows: 1
 
-   * - Corner and range
-     - Route
+   * - Corner
+     - Range
      - Worst latency
      - Wire excursion past the one and zero levels
      - Handshake cycle
-     - Run
-   * - slow_hot, fast
-     - 5 mm
-     - 4.06 ns
-     - 28.7%, 28.1% of I
-     - 19.01 ns
-     - signoff run, bit
-   * - slow_hot, fast
-     - 1 mm
-     - 2.33 ns
-     - 244%, 202% of I
-     - 15.16 ns
-     - by hand, bit
-   * - slow_hot, slow
-     - 5 mm
-     - 6.09 ns
-     - 99.8%, 43.9% of I
-     - 31.46 ns
-     - signoff run, bit
-   * - slow_hot, slow
-     - 1 mm
-     - 3.85 ns
-     - 475%, 221% of I
-     - 25.41 ns
-     - by hand, bit
-   * - fast_cold, fast
-     - 5 mm
-     - 1.98 ns
-     - 135.8%, 90.4% of I
-     - 11.24 ns
-     - signoff run, bit
-   * - fast_cold, fast
-     - 1 mm
-     - 1.47 ns
-     - 528%, 307% of I
-     - 9.64 ns
-     - by hand, bit
-   * - fast_cold, slow
-     - 5 mm
-     - 3.64 ns
-     - 232.4%, 125.3% of I
-     - 23.57 ns
-     - signoff run, bit
-   * - fast_cold, slow
-     - 1 mm
-     - 2.77 ns
-     - 1089%, 508% of I
-     - 19.74 ns
-     - by hand, bit
+   * - tt
+     - fast
+     - 1.69 ns
+     - 397%, 263% of I
+     - 11.60 ns
+   * - tt
+     - slow
+     - 2.89 ns
+     - 722%, 327% of I
+     - 21.26 ns
+   * - slow_cold
+     - fast
+     - 2.13 ns
+     - 298%, 280% of I
+     - 15.27 ns
+   * - slow_cold
+     - slow
+     - 3.40 ns
+     - 504%, 412% of I
+     - 27.07 ns
+   * - slow_hot
+     - fast
+     - 2.34 ns
+     - 256%, 198% of I
+     - 15.27 ns
+   * - slow_hot
+     - slow
+     - 3.74 ns
+     - 472%, 229% of I
+     - 24.80 ns
+   * - fast_cold
+     - fast
+     - 1.42 ns
+     - 548%, 313% of I
+     - 9.47 ns
+   * - fast_cold
+     - slow
+     - 2.61 ns
+     - 1039%, 463% of I
+     - 18.66 ns
 
-Every run is the one-bit bench (bench/bit.spice), on commit 9982d70 with tl_dmir extracted and every
-other cell from its schematic. The 5 mm runs are that commit's signoff run, and the 1 mm runs were
-made by hand with ``signoff sim`` on a copy of the bench with its route set to 1 mm. None lost a
-symbol. The one-bit table under Timing gives the 5 mm figures of |run|. The
-excursion is the decoder input current's largest departure past the symbol's level, in % of I, and a
-negative figure means that the level is not reached before req_in falls.
+The 1 mm runs are the one-bit bench with its bit's route set to 1 mm (bias and acknowledge routes
+stay 5 mm), run by hand with ``signoff sim signoff/trilink.toml bit --corner
+tt,slow_cold,slow_hot,fast_cold --at fast=1,0 --samples 0`` on commit 1b7cd6c, whose cells are those
+of |run|, with tl_dmir, tl_drest, tl_enc and tl_assist extracted. None lost a symbol, and the runs
+took 9.2 CPU minutes in all. The one-bit table under Timing gives the 5 mm figures. The excursion is
+the decoder input current's largest departure past the symbol's level, in % of I, and a negative
+figure means that the level is not reached before req_in falls.
 
 With assist low the link runs on the encoder's levels alone (the plain link). Its fast-range latency
 is at most 9 ns, held by the row latency_fast_plain, and the link tables under Timing give its
