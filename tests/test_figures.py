@@ -95,6 +95,7 @@ def test_script_writes_and_fails(tmp_path):
     assert "a test run" in (output / "link.rst").read_text()
     assert "1.27 ns" in (output / "thresholds.rst").read_text()
     assert "151.9% of I" in (output / "thresholds.rst").read_text()
+    assert "| latency_fast | at most 6 ns | 2.60 |  | 4.20 |  |" in (output / "spec.md").read_text()
     startup = (output / "startup.rst").read_text()
     assert "0.85 to 1.15" in startup and "4.4 mV" in startup and "3.4 mV" in startup
     done = subprocess.run([sys.executable, str(ROOT / "doc" / "figures.py"), str(tmp_path / "none"), "x", str(output)],
