@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Model parameters of one corner from block runs, and the model's latency against the one-bit bench."""
+"""Model parameters of one corner from block runs, the model's own benches, and its latency against the one-bit bench."""
 
+import math
 import os
 import re
 import statistics
@@ -16,19 +17,29 @@ from linkmeas import MeasureError, column, edges, read_wave  # noqa: E402
 
 RANGES = (("fast", 1, 40.0), ("slow", 0, 12.0))
 MODES = (("assist", 1), ("plain", 0))
-ROUTES = (("5mm", "5"), ("1mm", "1"))
 PAIRS = ("00", "01", "10", "11")
 
 # one-bit transistor runs, by range and mode
 BIT_RUNS = tuple((range_name, mode) for range_name, _, _ in RANGES for mode, _ in MODES)
 
-# the sequence of tb/decode_islands.sv: 0 from idle, then 00, 01, 11, 10, 01, and 1 from idle
-SYMBOLS = (0, 0, 1, 1, 0, 1, 1)
+# hold of each level in model/encstep.spice and model/decstep.spice, by range
+ENCODER_HOLD_S = {"fast": 30e-9, "slow": 60e-9}
+DECODER_HOLD_S = {"fast": 30e-9, "slow": 80e-9}
+STEP_EDGE_S = 0.1e-9
 
-# island b of the one-bit bench: its reaction and its d_cosim output delay
-ISLAND_B_NS = 0.05 + 0.1
+NOMINAL_TEMP_C = 27.0
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 NOT_DECODED = -1.0
+
+RANGE_KEYS = (
+    "idle_ua", "zero_ua", "one_ua", "bias_ua", "trip_low_ua", "trip_high_ua", "encoder_delay_ns",
+    "assist_sink_ua", "assist_sink_ns", "assist_source_ua", "assist_source_ns", "c_in_ff", "slope_factor",
+    "comparator_low_fall_fc", "comparator_low_fall_ns", "comparator_low_rise_fc", "comparator_low_rise_ns",
+    "comparator_high_rise_fc", "comparator_high_rise_ns", "comparator_high_fall_fc", "comparator_high_fall_ns",
+)
+BLOCK_KEYS = ("temp_c", "route_ohm_per_mm", "route_ff_per_mm", "done_rise_ns", "done_fall_ns", "ack_rise_ns",
+              "ack_fall_ns")
 
 SIMULATION_FAULT = re.compile(r"error|time reversal|timestep too small|aborted", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -144,113 +155,262 @@ def ack_delays(wave):
     return delays
 
 
-def decode_latencies(wave, suffix, symbols=SYMBOLS):
-    """Latency and release of one bit of the decoder block run, in ns, worst per key.
+def route_constants(route_text, header_text):
+    """Resistance per mm at the corner's temperature and capacitance per mm of bench/route.spice.
 
-    A symbol whose req_in never rose or whose outputs never came keeps NOT_DECODED in every key
-    that it would have set.
+    The values are read from the deck's own parameters and the corner's header, not fitted.
     """
-    time = column(wave, "time")
-    tx_half = max(column(wave, "vdd")) / 2
-    rx_half = max(column(wave, "vrx")) / 2
-    request = column(wave, f"reqin{suffix}")
-    rises = edges(time, request, tx_half)
-    falls = edges(time, request, tx_half, rising=False)
-    req_out = column(wave, f"rq{suffix}")
-    data_out = column(wave, f"dq{suffix}")
-    req_out_rises = edges(time, req_out, rx_half)
-    req_out_falls = edges(time, req_out, rx_half, rising=False)
-    data_out_rises = edges(time, data_out, rx_half)
-    data_out_falls = edges(time, data_out, rx_half, rising=False)
+    resistance = re.search(r"rsec=\{([\d.]+)\*len\*rroute/5\}", route_text)
+    capacitance = re.search(r"csec=\{([\d.]+)f\*len\*croute/5\}", route_text)
+    coefficient = re.search(r"tc1=([\d.eE+-]+)", route_text)
+    if not (resistance and capacitance and coefficient):
+        raise MeasureError("bench/route.spice: no rsec, csec or tc1 in the form that the model reads")
+    corner = {}
+    for name in ("rroute", "croute"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([\d.eE+-]+)\s*$", header_text, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"corner header: no {name}")
+        corner[name] = float(match.group(1))
+    temperature = re.search(r"^\.temp\s+([\d.eE+-]+)\s*$", header_text, re.MULTILINE)
+    if not temperature:
+        raise MeasureError("corner header: no .temp")
+    temp_c = float(temperature.group(1))
+    return {
+        "temp_c": temp_c,
+        "route_ohm_per_mm": float(resistance.group(1)) * corner["rroute"]
+        * (1 + float(coefficient.group(1)) * (temp_c - NOMINAL_TEMP_C)),
+        "route_ff_per_mm": float(capacitance.group(1)) * corner["croute"],
+    }
 
-    keys = ["first0", "first1", *PAIRS, "release0", "release1"]
-    table = {key: [] for key in keys}
-    for index, symbol in enumerate(symbols):
-        if index == 0 or index == len(symbols) - 1:
-            key = f"first{symbol}"
-        else:
-            key = f"{symbols[index - 1]}{symbol}"
-        if index >= len(rises):
-            table[key].append(None)
+
+def crossing(time, values, level, rising, after):
+    """First time after 'after' at which values passes level in the given direction, or None."""
+    for k in range(1, len(time)):
+        if time[k] <= after:
             continue
-
-        start = rises[index]
-        end = falls[index] if index < len(falls) else time[-1]
-        arrivals = [t for t in req_out_rises if start < t <= end][:1]
-        if symbol:
-            arrivals += [t for t in data_out_rises if start < t <= end][:1]
-        # a one taken as a zero shows as a data_out that never rose
-        wrong = not symbol and any(start < t <= end for t in data_out_rises)
-        decoded = len(arrivals) == 1 + symbol and not wrong
-        table[key].append(max(arrivals) - start if decoded else None)
-
-        if decoded and index < len(falls):
-            next_rise = rises[index + 1] if index + 1 < len(rises) else time[-1]
-            departures = [t for t in req_out_falls if end < t <= next_rise][:1]
-            if symbol:
-                departures += [t for t in data_out_falls if end < t <= next_rise][:1]
-            released = len(departures) == 1 + symbol
-            table[f"release{symbol}"].append(max(departures) - end if released else None)
-
-    latencies = {}
-    for key, values in table.items():
-        if not values or None in values:
-            latencies[key] = NOT_DECODED
-        else:
-            latencies[key] = max(values) * 1e9
-    return latencies
+        before, now = values[k - 1], values[k]
+        if (before < level <= now) if rising else (before > level >= now):
+            return time[k - 1] + (level - before) * (time[k] - time[k - 1]) / (now - before)
+    return None
 
 
-def assist_pulses(wave, suffix, symbols=SYMBOLS):
-    """Sink and source pulse of one bit's assist in the decoder block run, in uA and ns.
+def encoder_steps(wave, hold, levels):
+    """Switching delay of the encoder and the assist's pulses into the fixed load of model/encstep.spice.
 
-    The current is read positive while the assist sinks. The pulse is the median peak over the
-    symbols of its kind, and its width the median charge over that peak, so that a rectangle of
-    that current and width carries the median charge.
+    The delay runs from req_in at half the supply to the load current halfway between the two
+    levels, and is the mean of a zero, its return, a one and its return with the assist low. The
+    pulse is read from the assist's ammeter, positive while it sinks. Its width is the time for
+    which it exceeds the idle level, as in bench/assist.spice, and its current is its charge over
+    that width, so that a rectangle carries the same charge.
     """
     time = column(wave, "time")
-    tx_half = max(column(wave, "vdd")) / 2
-    current = column(wave, f"i(vpulse{suffix})")
-    request = column(wave, f"reqin{suffix}")
-    rises = edges(time, request, tx_half)
-    falls = edges(time, request, tx_half, rising=False)
+    half = max(column(wave, "vdd")) / 2
+    request = column(wave, "req_in")
+    load = column(wave, "i(vload)")
+    idle, zero, one = levels["idle_ua"] * 1e-6, levels["zero_ua"] * 1e-6, levels["one_ua"] * 1e-6
 
-    # a hung bit gives the pulses of the symbols that it completed, and none of a kind it never sent
-    found = {0: [], 1: []}
-    for index, (symbol, rise, fall) in enumerate(zip(symbols, rises, falls)):
-        sign = -1.0 if symbol else 1.0
+    delays = []
+    for start, rising, middle in ((1, True, (idle + zero) / 2), (2, False, (idle + zero) / 2),
+                                  (3, True, (idle + one) / 2), (4, False, (idle + one) / 2)):
+        edge = crossing(time, request, half, rising, (start - 0.5) * hold)
+        current_falls = (start in (1, 4))
+        arrival = crossing(time, load, middle, not current_falls, edge) if edge else None
+        if edge is None or arrival is None or arrival > (start + 0.5) * hold:
+            raise MeasureError(f"encstep: no encoder edge near {start * hold * 1e9:.0f} ns")
+        delays.append(arrival - edge)
+
+    pulse = column(wave, "i(vpulse)")
+    figures = {"encoder_delay_ns": statistics.mean(delays) * 1e9}
+    for name, start, sign in (("sink", 5, 1.0), ("source", 7, -1.0)):
         charge = 0.0
-        peak = 0.0
+        width = 0.0
         for k in range(1, len(time)):
-            if rise <= time[k - 1] and time[k] <= fall:
-                charge += sign * (current[k] + current[k - 1]) / 2 * (time[k] - time[k - 1])
-                peak = max(peak, sign * current[k])
-        found[symbol].append((max(charge, 0.0), peak))
-
-    pulses = {}
-    for symbol, name in ((0, "sink"), (1, "source")):
-        charge = statistics.median(charge for charge, _ in found[symbol]) if found[symbol] else 0.0
-        peak = statistics.median(peak for _, peak in found[symbol]) if found[symbol] else 0.0
-        pulses[f"assist_{name}_ua"] = peak * 1e6
-        pulses[f"assist_{name}_ns"] = charge / peak * 1e9 if peak > 0 else 0.0
-    return pulses
+            if start * hold <= time[k - 1] and time[k] <= (start + 1) * hold:
+                step = time[k] - time[k - 1]
+                charge += sign * (pulse[k] + pulse[k - 1]) / 2 * step
+                if sign * (pulse[k] + pulse[k - 1]) / 2 > idle:
+                    width += step
+        if not width > 0 or not charge > 0:
+            raise MeasureError(f"encstep: no {name} pulse")
+        figures[f"assist_{name}_ua"] = charge / width * 1e6
+        figures[f"assist_{name}_ns"] = width * 1e9
+    return figures
 
 
-def write_parameters(path, corner, levels, latencies, delays):
+def decoder_transfer(wave):
+    """Trips of the decoder alone, in units of I, the input node at each, and n Ut between them."""
+    current = column(wave, "x")
+    node = column(wave, "w")
+    half = column(wave, "vrx")[0] / 2
+    low = crossing(current, column(wave, "req_out"), half, False, current[0] - 1)
+    high = crossing(current, column(wave, "data_out"), half, True, current[0] - 1)
+    if low is None or high is None or not 0 < low < 1 < high:
+        raise MeasureError(f"decstep: trips {low} and {high} of I do not lie either side of idle")
+
+    def node_at(x):
+        for k in range(1, len(current)):
+            if current[k - 1] <= x <= current[k]:
+                return node[k - 1] + (x - current[k - 1]) * (node[k] - node[k - 1]) / (current[k] - current[k - 1])
+        raise MeasureError(f"decstep: {x} of I lies outside the sweep")
+
+    node_low, node_high = node_at(low), node_at(high)
+    slope_v = (node_high - node_low) / math.log(high / low)
+    if not slope_v > 0:
+        raise MeasureError(f"decstep: input node falls with the current ({slope_v} V)")
+    return {"low": low, "high": high, "node_low": node_low, "node_high": node_high, "slope_v": slope_v}
+
+
+def node_after(start, drive, elapsed, charge):
+    """Diode current of the input node after 'elapsed' at a constant wire current.
+
+    C n Ut di/dt = i (j - i), so i = i0 / (1 + t i0 / (C n Ut)) for j = 0 and i approaches j
+    exponentially otherwise. charge is C n Ut.
+    """
+    if abs(drive) < 1e-12:
+        return start / (1 + start * elapsed / charge)
+    rate = -drive * elapsed / charge
+    if rate > 700:
+        return 0.0
+    return drive / (1 + (drive / start - 1) * math.exp(rate))
+
+
+def overdrive_charge(start, drive, elapsed, charge, trip, sign):
+    """Charge that the overdrive past a trip puts on a comparator node over 'elapsed'.
+
+    From C n Ut d(ln i)/dt = j - i, the integral of i is j t - C n Ut ln(i / i0). sign is +1 when
+    the node lies above the trip and -1 below it.
+    """
+    end = node_after(start, drive, elapsed, charge)
+    return sign * ((drive - trip) * elapsed - charge * math.log(max(end, 1e-30) / start))
+
+
+def time_for_charge(start, drive, charge, trip, sign, wanted, limit=1e-6):
+    """Time from the node at 'start' until the overdrive has put 'wanted' on the comparator node, or None."""
+    if wanted <= 0:
+        return 0.0
+    if overdrive_charge(start, drive, limit, charge, trip, sign) < wanted:
+        return None
+    low, high = 0.0, limit
+    for _ in range(100):
+        middle = (low + high) / 2
+        if overdrive_charge(start, drive, middle, charge, trip, sign) < wanted:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def comparator_fit(delays, drives, trip, charge, sign):
+    """Comparator charge and gate delay from the same edge at two overdrives.
+
+    Each delay runs from the node's crossing of the trip to the output edge, and is the time for
+    the overdrive to put the comparator charge on its node plus the gate delay. The larger
+    overdrive is first. With no charge that fits a gate delay of 0 or more, the charge is the one
+    that takes the whole of the faster delay.
+    """
+    fast_delay, slow_delay = delays
+
+    def gate_difference(wanted):
+        times = [time_for_charge(trip, drive, charge, trip, sign, wanted) for drive in drives]
+        if None in times:
+            return None
+        return (fast_delay - times[0]) - (slow_delay - times[1])
+
+    if gate_difference(0.0) >= 0:
+        return 0.0, fast_delay
+    low, high = 0.0, 1e-15
+    while True:
+        time = time_for_charge(trip, drives[0], charge, trip, sign, high)
+        if time is None or time >= fast_delay:
+            break
+        high *= 2
+    if gate_difference(high) is not None and gate_difference(high) < 0:
+        low = high
+    else:
+        for _ in range(100):
+            middle = (low + high) / 2
+            difference = gate_difference(middle)
+            if difference is not None and difference < 0:
+                low = middle
+            else:
+                high = middle
+    wanted = low
+    gate = fast_delay - time_for_charge(trip, drives[0], charge, trip, sign, wanted)
+    return wanted, max(gate, 0.0)
+
+
+def decoder_steps(wave, transfer, hold, inom, temp_c):
+    """C_in, slope factor and comparator parameters of the decoder alone from its current steps.
+
+    The steps of model/decstep.spice go from idle to a zero, idle, a one and idle, and then again
+    with half the overdrive past each trip, each at a multiple of hold. The node crosses a trip
+    when it passes its voltage at that trip in the transfer. C n Ut is fitted by the node equation
+    to the time of that crossing after the first zero and the first one (3I), and C_in is their mean
+    over the transfer's n Ut. Each comparator edge gives a charge and a gate delay from its two
+    overdrives, and an edge that never came is NOT_DECODED in both.
+    """
+    time = column(wave, "time")
+    node = column(wave, "w")
+    half = column(wave, "vrx")[0] / 2
+    req_out = column(wave, "req_out")
+    data_out = column(wave, "data_out")
+    low_current, high_current = transfer["low"] * inom, transfer["high"] * inom
+
+    # name, steps (larger overdrive first), drive of each in units of I, node level, node rising,
+    # outputs, outputs rising
+    edges_table = (
+        ("low_fall", (1, 5), (0.0, 0.35), transfer["node_low"], False, (req_out,), True, low_current, -1),
+        ("low_rise", (2, 6), (1.25, 0.75), transfer["node_low"], True, (req_out,), False, low_current, 1),
+        ("high_rise", (3, 7), (3.0, 1.75), transfer["node_high"], True, (req_out, data_out), True, high_current, 1),
+        ("high_fall", (4, 8), (0.75, 1.25), transfer["node_high"], False, (req_out, data_out), False, high_current, -1),
+    )
+    crossings = {}
+    delays = {}
+    for name, indices, _, level, rising, outputs, output_rising, _, _ in edges_table:
+        found = []
+        for index in indices:
+            step = index * hold + STEP_EDGE_S / 2
+            crossed = crossing(time, node, level, rising, step)
+            edges_out = [crossing(time, output, half, output_rising, step) for output in outputs]
+            crossings[index] = crossed
+            if crossed is None or None in edges_out or max(edges_out) > (index + 1) * hold:
+                found.append(None)
+            else:
+                found.append(max(edges_out) - crossed)
+        delays[name] = found
+    if crossings[1] is None or crossings[3] is None:
+        raise MeasureError("decstep: the input node never crossed a trip after the first zero or the first one")
+
+    # C n Ut from i = i0 / (1 + t i0 / (C n Ut)) for the zero and the logistic approach for the one
+    zero_charge = (crossings[1] - hold - STEP_EDGE_S / 2) / (1 / low_current - 1 / inom)
+    drive = 3 * inom
+    one_charge = (crossings[3] - 3 * hold - STEP_EDGE_S / 2) * drive / math.log((drive / inom - 1) / (drive / high_current - 1))
+    charge = (zero_charge + one_charge) / 2
+    thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    figures = {"c_in_ff": charge / transfer["slope_v"] * 1e15, "slope_factor": transfer["slope_v"] / thermal}
+
+    for name, _, drives, _, _, _, _, trip, sign in edges_table:
+        if None in delays[name]:
+            figures[f"comparator_{name}_fc"] = NOT_DECODED
+            figures[f"comparator_{name}_ns"] = NOT_DECODED
+            continue
+        wanted, gate = comparator_fit(delays[name], [d * inom for d in drives], trip, charge, sign)
+        figures[f"comparator_{name}_fc"] = wanted * 1e15
+        figures[f"comparator_{name}_ns"] = gate * 1e9
+    return figures
+
+
+def write_parameters(path, corner, levels, block):
     lines = [
         f"# model parameters at corner {corner}, written by model/characterise.py from block runs at that corner",
-        f"# {NOT_DECODED:g} marks a symbol that did not complete in the block run",
+        f"# {NOT_DECODED:g} marks a comparator edge that did not complete in the block run",
         f"corner {corner}",
     ]
     for range_name, _, _ in RANGES:
-        for key, value in levels[range_name].items():
-            lines.append(f"{range_name}.{key} {value:.6g}")
-        for mode, _ in MODES:
-            for route, _ in ROUTES:
-                for key, value in latencies[range_name][mode][route].items():
-                    lines.append(f"{range_name}.{mode}.{route}.{key}_ns {value:.6g}")
-    for key, value in delays.items():
-        lines.append(f"{key} {value:.6g}")
+        for key in RANGE_KEYS:
+            lines.append(f"{range_name}.{key} {levels[range_name][key]:.6g}")
+    for key in BLOCK_KEYS:
+        lines.append(f"{key} {block[key]:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -294,16 +454,20 @@ def run_model(command, source):
     return output
 
 
-def characterise(run_dir, corner):
-    # levels and trips
+def block_runs(run_dir, corner):
+    """Every model parameter of the corner, from runs that hold no part of the one-bit bench's circuit."""
     levels = {}
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    block = route_constants((ROOT / "bench" / "route.spice").read_text(), header)
+
     for range_name, fast, nominal_ua in RANGES:
+        # levels into a 5 mm route and a diode, and the trips with the whole bias chain
         output = simulate(ROOT / "bench" / "enc.spice", f"enc_{range_name}", {"fast": fast}, run_dir)
         encoder = printed(output, ("i_idle_ua", "i_zero_ua", "i_one_ua"), f"enc_{range_name}")
         output = simulate(ROOT / "bench" / "trip.spice", f"trip_{range_name}", {"fast": fast}, run_dir)
         trip = printed(output, ("low_pct", "high_pct", "line_ua"), f"trip_{range_name}")
         (run_dir / "trip.txt").rename(run_dir / f"trip_{range_name}.txt")
-        levels[range_name] = {
+        found = {
             "idle_ua": encoder["i_idle_ua"],
             "zero_ua": encoder["i_zero_ua"],
             "one_ua": encoder["i_one_ua"],
@@ -312,49 +476,58 @@ def characterise(run_dir, corner):
             "trip_high_ua": trip["high_pct"] * nominal_ua / 100,
         }
 
+        # encoder and assist into a fixed load
+        simulate(ROOT / "model" / "encstep.spice", f"encstep_{range_name}", {"fast": fast}, run_dir)
+        wave = read_wave(run_dir / "encstep.txt")
+        (run_dir / "encstep.txt").rename(run_dir / f"encstep_{range_name}.txt")
+        found.update(encoder_steps(wave, ENCODER_HOLD_S[range_name], found))
+
+        # decoder alone
+        simulate(ROOT / "model" / "decstep.spice", f"decstep_{range_name}", {"fast": fast}, run_dir)
+        transfer = decoder_transfer(read_wave(run_dir / "decdc.txt"))
+        wave = read_wave(run_dir / "decstep.txt")
+        (run_dir / "decdc.txt").rename(run_dir / f"decdc_{range_name}.txt")
+        (run_dir / "decstep.txt").rename(run_dir / f"decstep_{range_name}.txt")
+        found.update(decoder_steps(wave, transfer, DECODER_HOLD_S[range_name], nominal_ua * 1e-6, block["temp_c"]))
+        levels[range_name] = found
+
     # completion tree and acknowledge path
     simulate(ROOT / "bench" / "ctree.spice", "ctree", {}, run_dir)
-    delays = ack_delays(read_wave(run_dir / "ctree.txt"))
-
-    # route with the decoder, at the one-bit bench's shortest turnaround
-    ack_rise = delays["done_rise_ns"] + ISLAND_B_NS + delays["ack_rise_ns"]
-    ack_fall = delays["done_fall_ns"] + ISLAND_B_NS + delays["ack_fall_ns"]
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), f"-DACK_RISE_NS={ack_rise:.4f}", f"-DACK_FALL_NS={ack_fall:.4f}",
-                    "-o", str(run_dir / "decode_islands.vvp"), str(ROOT / "tb" / "decode_islands.sv")], check=True)
-    latencies = {}
-    for range_name, fast, _ in RANGES:
-        latencies[range_name] = {}
-        for mode, assist in MODES:
-            name = f"decode_{range_name}_{mode}"
-            simulate(ROOT / "model" / "decode.spice", name, {"fast": fast, "assist": assist}, run_dir)
-            wave = read_wave(run_dir / "decode.txt")
-            latencies[range_name][mode] = {route: decode_latencies(wave, suffix) for route, suffix in ROUTES}
-            if assist:
-                levels[range_name].update(assist_pulses(wave, "5"))
-            (run_dir / "decode.txt").rename(run_dir / f"{name}.txt")
+    block.update(ack_delays(read_wave(run_dir / "ctree.txt")))
 
     parameters = run_dir / "params.txt"
-    write_parameters(parameters, corner, levels, latencies, delays)
+    write_parameters(parameters, corner, levels, block)
+    return parameters
 
+
+def model_benches(parameters):
+    """Failed checks of the model's own benches under both simulators."""
     build = ROOT / "build"
-    for needed in ("model_bit.vvp", "model_words.vvp", "verilator/model_words"):
-        if not (build / needed).exists():
-            raise SimulationError(f"build/{needed} is missing: run make build first")
-
-    # self-checking bench of the model under both simulators
+    programs = (["vvp", "-n", str(build / "model_words.vvp")], [str(build / "verilator" / "model_words")],
+                ["vvp", "-n", str(build / "model_bus32.vvp")], [str(build / "verilator" / "model_bus32")])
+    for command in programs:
+        if not Path(command[-1]).exists():
+            raise SimulationError(f"{command[-1]} is missing: run make build first")
     failures = 0
-    for command in (["vvp", "-n", str(build / "model_words.vvp")], [str(build / "verilator" / "model_words")]):
+    for command in programs:
         output = run_model(command + [f"+trilink_params={parameters}"], command[-1])
         failures += printed(output, ("failures",), command[-1])["failures"]
+    return failures
+
+
+def characterise(run_dir, corner):
+    parameters = block_runs(run_dir, corner)
+    failures = model_benches(parameters)
 
     # A model that fails its own bench is not compared with the transistors, which saves the
     # one-bit runs, and its missing latency error fails model_latency.
     if failures:
-        print(f"characterise: the model failed {failures:g} checks of its own bench, so its latency is not compared",
+        print(f"characterise: the model failed {failures:g} checks of its own benches, so its latency is not compared",
               file=sys.stderr)
         return {"failures": failures}
 
-    # one-bit bench on transistors against the model
+    # one-bit bench on transistors against the model, both on a 5 mm route
+    build = ROOT / "build"
     fast_pins = {range_name: fast for range_name, fast, _ in RANGES}
     assist_pins = dict(MODES)
     results = {}

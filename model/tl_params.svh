@@ -1,4 +1,4 @@
-// characterised levels and latencies, included inside tl_tx and tl_rx
+// characterised parameters, included inside tl_tx and tl_rx
 
 // each block uses only part of the table
 // verilator lint_off UNUSEDPARAM
@@ -7,38 +7,43 @@
 localparam int FAST = 0;
 localparam int SLOW = 1;
 
-// level keys, per range
+// per-range keys, currents in uA, times in ns, capacitance in fF
 localparam int IDLE_LEVEL = 0;
 localparam int ZERO_LEVEL = 1;
 localparam int ONE_LEVEL = 2;
 localparam int BIAS_LEVEL = 3;
 localparam int TRIP_LOW = 4;
 localparam int TRIP_HIGH = 5;
-localparam int ASSIST_SINK = 6;
-localparam int ASSIST_SINK_WIDTH = 7;
-localparam int ASSIST_SOURCE = 8;
-localparam int ASSIST_SOURCE_WIDTH = 9;
-localparam int LEVEL_KEYS = 10;
+localparam int ENCODER_DELAY = 6;
+localparam int ASSIST_SINK = 7;
+localparam int ASSIST_SINK_WIDTH = 8;
+localparam int ASSIST_SOURCE = 9;
+localparam int ASSIST_SOURCE_WIDTH = 10;
+localparam int INPUT_CAPACITANCE = 11;
+localparam int SLOPE_FACTOR = 12;
+// each comparator edge has a charge in fC and a gate delay in ns, charge first
+localparam int COMPARATOR_LOW_FALL = 13;
+localparam int COMPARATOR_LOW_RISE = 15;
+localparam int COMPARATOR_HIGH_RISE = 17;
+localparam int COMPARATOR_HIGH_FALL = 19;
+localparam int RANGE_KEYS = 21;
 
-// latency modes
-localparam int ASSISTED = 0;
-localparam int PLAIN = 1;
+// keys of the whole block
+localparam int BLOCK_BASE = 2 * RANGE_KEYS;
+localparam int TEMPERATURE = BLOCK_BASE;
+localparam int ROUTE_RESISTANCE = BLOCK_BASE + 1;
+localparam int ROUTE_CAPACITANCE = BLOCK_BASE + 2;
+localparam int DONE_RISE = BLOCK_BASE + 3;
+localparam int DONE_FALL = BLOCK_BASE + 4;
+localparam int ACK_RISE = BLOCK_BASE + 5;
+localparam int ACK_FALL = BLOCK_BASE + 6;
+localparam int NUMBERS = BLOCK_BASE + 7;
 
-// latency keys, per range, mode and route
-localparam int FIRST = 0;     // first0, first1
-localparam int PAIR = 2;      // 00, 01, 10, 11
-localparam int RELEASE = 6;   // release0, release1
-localparam int LATENCY_KEYS = 8;
+// An unknown current is carried as a large negative number, not as NaN, because Verilator sees a
+// NaN change on every comparison and never settles an event control on it.
+localparam real UNKNOWN_CURRENT = -1.0e30;
 
-localparam int LATENCY_BASE = 2 * LEVEL_KEYS;
-localparam int LINK_BASE = LATENCY_BASE + 2 * 2 * 2 * LATENCY_KEYS;
-localparam int DONE_RISE = LINK_BASE;
-localparam int DONE_FALL = LINK_BASE + 1;
-localparam int ACK_RISE = LINK_BASE + 2;
-localparam int ACK_FALL = LINK_BASE + 3;
-localparam int NUMBERS = LINK_BASE + 4;
-
-// a symbol latency that marks a symbol which did not complete in the block run
+// a delay that marks an edge which did not complete in its block run
 localparam real NOT_DECODED = -1.0;
 localparam int CORNER = NUMBERS;
 
@@ -48,33 +53,34 @@ logic parameters_loaded = 1'b0;
 // verilator lint_on UNUSEDPARAM
 // verilator lint_on UNUSEDSIGNAL
 
+function automatic logic unknown_current(input real value);
+    return value != value || value < 0.1 * UNKNOWN_CURRENT;
+endfunction
+
+function automatic real range_value(input int range, input int kind);
+    return parameter_value[range * RANGE_KEYS + kind];
+endfunction
+
+// currents in A
 function automatic real level(input int range, input int kind);
-    return parameter_value[range * LEVEL_KEYS + kind] * 1.0e-6;
+    return range_value(range, kind) * 1.0e-6;
 endfunction
 
-// pulse widths are in ns, so they skip the scaling of level
-function automatic real pulse_width(input int range, input int kind);
-    return parameter_value[range * LEVEL_KEYS + kind];
-endfunction
-
-function automatic real latency(input int range, input int mode, input logic long_route, input int kind);
-    return parameter_value[LATENCY_BASE + ((2 * range + mode) * 2 + (long_route ? 0 : 1)) * LATENCY_KEYS + kind];
-endfunction
-
-function automatic logic assist_key(input int index);
-    return index < LATENCY_BASE && index % LEVEL_KEYS >= ASSIST_SINK;
+// keys that may hold NOT_DECODED
+function automatic logic delay_key(input int index);
+    return index < BLOCK_BASE && index % RANGE_KEYS >= COMPARATOR_LOW_FALL;
 endfunction
 
 function automatic string key_name(input int index);
     string range;
-    string mode;
-    string route;
-    int kind;
 
     if (index == CORNER)
         return "corner";
-    if (index >= LINK_BASE) begin
+    if (index >= BLOCK_BASE) begin
         case (index)
+            TEMPERATURE: return "temp_c";
+            ROUTE_RESISTANCE: return "route_ohm_per_mm";
+            ROUTE_CAPACITANCE: return "route_ff_per_mm";
             DONE_RISE: return "done_rise_ns";
             DONE_FALL: return "done_fall_ns";
             ACK_RISE: return "ack_rise_ns";
@@ -82,30 +88,29 @@ function automatic string key_name(input int index);
         endcase
     end
 
-    if (index < LATENCY_BASE) begin
-        range = index / LEVEL_KEYS == FAST ? "fast" : "slow";
-        case (index % LEVEL_KEYS)
-            IDLE_LEVEL: return {range, ".idle_ua"};
-            ZERO_LEVEL: return {range, ".zero_ua"};
-            ONE_LEVEL: return {range, ".one_ua"};
-            BIAS_LEVEL: return {range, ".bias_ua"};
-            TRIP_LOW: return {range, ".trip_low_ua"};
-            TRIP_HIGH: return {range, ".trip_high_ua"};
-            ASSIST_SINK: return {range, ".assist_sink_ua"};
-            ASSIST_SINK_WIDTH: return {range, ".assist_sink_ns"};
-            ASSIST_SOURCE: return {range, ".assist_source_ua"};
-            default: return {range, ".assist_source_ns"};
-        endcase
-    end
-
-    range = (index - LATENCY_BASE) / (4 * LATENCY_KEYS) == FAST ? "fast" : "slow";
-    mode = (index - LATENCY_BASE) / (2 * LATENCY_KEYS) % 2 == ASSISTED ? "assist" : "plain";
-    route = (index - LATENCY_BASE) / LATENCY_KEYS % 2 == 0 ? "5mm" : "1mm";
-    kind = (index - LATENCY_BASE) % LATENCY_KEYS;
-    case (kind)
-        FIRST, FIRST + 1: return $sformatf("%s.%s.%s.first%0d_ns", range, mode, route, kind - FIRST);
-        RELEASE, RELEASE + 1: return $sformatf("%s.%s.%s.release%0d_ns", range, mode, route, kind - RELEASE);
-        default: return $sformatf("%s.%s.%s.%0d%0d_ns", range, mode, route, (kind - PAIR) / 2, (kind - PAIR) % 2);
+    range = index / RANGE_KEYS == FAST ? "fast" : "slow";
+    case (index % RANGE_KEYS)
+        IDLE_LEVEL: return {range, ".idle_ua"};
+        ZERO_LEVEL: return {range, ".zero_ua"};
+        ONE_LEVEL: return {range, ".one_ua"};
+        BIAS_LEVEL: return {range, ".bias_ua"};
+        TRIP_LOW: return {range, ".trip_low_ua"};
+        TRIP_HIGH: return {range, ".trip_high_ua"};
+        ENCODER_DELAY: return {range, ".encoder_delay_ns"};
+        ASSIST_SINK: return {range, ".assist_sink_ua"};
+        ASSIST_SINK_WIDTH: return {range, ".assist_sink_ns"};
+        ASSIST_SOURCE: return {range, ".assist_source_ua"};
+        ASSIST_SOURCE_WIDTH: return {range, ".assist_source_ns"};
+        INPUT_CAPACITANCE: return {range, ".c_in_ff"};
+        SLOPE_FACTOR: return {range, ".slope_factor"};
+        COMPARATOR_LOW_FALL: return {range, ".comparator_low_fall_fc"};
+        COMPARATOR_LOW_FALL + 1: return {range, ".comparator_low_fall_ns"};
+        COMPARATOR_LOW_RISE: return {range, ".comparator_low_rise_fc"};
+        COMPARATOR_LOW_RISE + 1: return {range, ".comparator_low_rise_ns"};
+        COMPARATOR_HIGH_RISE: return {range, ".comparator_high_rise_fc"};
+        COMPARATOR_HIGH_RISE + 1: return {range, ".comparator_high_rise_ns"};
+        COMPARATOR_HIGH_FALL: return {range, ".comparator_high_fall_fc"};
+        default: return {range, ".comparator_high_fall_ns"};
     endcase
 endfunction
 
@@ -227,12 +232,11 @@ task automatic read_parameters;
         if (!is_number(text))
             $fatal(1, "%m: %s:%0d: %s is not a number", path, line_number, text);
         number = text.atoreal();
-        if (number < 0.0 && found >= LATENCY_BASE && !(number == NOT_DECODED && found < LINK_BASE))
-            $fatal(1, "%m: %s:%0d: negative latency %s", path, line_number, text);
-        if (number <= 0.0 && found % LEVEL_KEYS == BIAS_LEVEL && found < LATENCY_BASE)
-            $fatal(1, "%m: %s:%0d: bias level %s must be positive", path, line_number, text);
-        if (number < 0.0 && assist_key(found))
-            $fatal(1, "%m: %s:%0d: negative assist pulse %s", path, line_number, text);
+        if (number < 0.0 && found != TEMPERATURE && !(number == NOT_DECODED && delay_key(found)))
+            $fatal(1, "%m: %s:%0d: %s must not be negative", path, line_number, key);
+        if (number <= 0.0 && found < BLOCK_BASE && (found % RANGE_KEYS == BIAS_LEVEL || found % RANGE_KEYS == SLOPE_FACTOR
+                || found % RANGE_KEYS == INPUT_CAPACITANCE))
+            $fatal(1, "%m: %s:%0d: %s must be positive", path, line_number, key);
         parameter_value[found] = number;
     end
     $fclose(file);

@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // one-bit bench of bench/bit.spice with the model in place of the transistors
-module model_bit;
+module model_bit #(
+    parameter real ROUTE_MM = 5.0
+);
     localparam real T_LIMIT = 10000.0;
 
     real iref = 10.0e-6;
@@ -14,6 +16,7 @@ module model_bit;
     logic ack;
     logic done;
     logic wack;
+    logic valid;
     logic [3:0] req_out;
     logic [3:0] data_out;
     real w [3:0];
@@ -30,9 +33,9 @@ module model_bit;
         .ack, .w, .wbias, .wack
     );
 
-    // every bit on 5 mm, so that done follows bit 2 as the transistor bench's tree does
-    tl_rx #(.LONG_ROUTE(4'b1111)) rx (
-        .vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
+    // every bit on the bench's route, so that done follows bit 2 as the transistor bench's tree does
+    tl_rx #(.ROUTE0_MM(ROUTE_MM), .ROUTE1_MM(ROUTE_MM), .ROUTE2_MM(ROUTE_MM), .ROUTE3_MM(ROUTE_MM)) rx (
+        .vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack, .valid
     );
 
     bit_islands islands (.in({ack, done, data_out[2]}), .out(island_out));

@@ -25,6 +25,7 @@ module model_words;
     logic ack;
     logic done;
     logic wack;
+    logic valid;
     logic [3:0] req_out;
     logic [3:0] data_out;
     real w [3:0];
@@ -42,8 +43,8 @@ module model_words;
         .ack, .w, .wbias, .wack
     );
 
-    tl_rx #(.LONG_ROUTE(4'b1100)) rx (
-        .vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack
+    tl_rx rx (
+        .vrx, .vss, .vack(vrx), .vsack(vss), .w, .wbias, .req_out, .data_out, .done, .rx_ack, .wack, .valid
     );
 
     // bounded wait for ack, counted in simulated time
@@ -85,7 +86,7 @@ module model_words;
             #(T_REACT);
             if (received_count < SENT)
                 received[received_count] = data_out;
-            if (req_out !== 4'b1111)
+            if (req_out !== 4'b1111 || valid !== 1'b1)
                 invalid++;
             received_count++;
             #(T_REACT) rx_ack = 1'b1;
