@@ -251,9 +251,10 @@ module tl_rx #(
         endfunction
 
         // wire current at the decoder end
-        always @(w[bit_index]) begin
+        always begin
             wait (parameters_loaded);
             arrived <= #(route_delay()) w[bit_index];
+            @(w[bit_index]);
         end
 
         // the node and every charging comparator up to now, at the drive of the segment

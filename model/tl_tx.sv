@@ -74,9 +74,10 @@ module tl_tx (
         wire data = steered[0];
 
         // verilator lint_off ZERODLY
-        always @(req_in or data_in[bit_index]) begin
+        always begin
             wait (parameters_loaded);
             steered <= #(range_value(selected_range(), ENCODER_DELAY)) {req_in, data_in[bit_index]};
+            @(req_in or data_in[bit_index]);
         end
 
         task automatic start_pulse;
