@@ -56,7 +56,7 @@ module model_words;
     real probe_w [3:0];
     real probe_bias;
     // verilator lint_off UNUSEDSIGNAL
-    // Verilator's two-state outputs are read only under Icarus
+    // the probe's outputs are read only under Icarus
     logic [3:0] probe_req_out;
     logic [3:0] probe_data_out;
     logic probe_done;
