@@ -168,9 +168,21 @@ module tl_rx #(
         end
     end
 
+    // Under Verilator 5.046 each delayed nonblocking assignment keeps one pending update, so a second
+    // one before the first is due replaces it. There every update gets its own process.
+    task automatic settle_after(input int unsigned value);
+`ifdef VERILATOR
+        fork
+            #(T_SETTLE) settle_due = value;
+        join_none
+`else
+        settle_due <= #(T_SETTLE) value;
+`endif
+    endtask
+
     always @(settles)
         if (range_now != NO_RANGE && settling)
-            settle_due <= #(T_SETTLE) settles;
+            settle_after(settles);
 
     always @(settle_due)
         if (settle_due == settles)
@@ -250,10 +262,53 @@ module tl_rx #(
             return below[HIGH] ? COMPARATOR_HIGH_FALL : COMPARATOR_HIGH_RISE;
         endfunction
 
+        // delayed updates, each in its own process under Verilator
+        task automatic arrive_after(input real delay, input real value);
+`ifdef VERILATOR
+            fork
+                #(delay) arrived = value;
+            join_none
+`else
+            arrived <= #(delay) value;
+`endif
+        endtask
+
+        // verilator lint_off UNUSEDSIGNAL
+        task automatic cross_after(input real delay, input int comparator, input int unsigned value);
+`ifdef VERILATOR
+            fork
+                #(delay) cross_due[comparator] = value;
+            join_none
+`else
+            cross_due[comparator] <= #(delay) value;
+`endif
+        endtask
+
+        task automatic flip_after(input real delay, input int comparator, input int unsigned value);
+`ifdef VERILATOR
+            fork
+                #(delay) flip_due[comparator] = value;
+            join_none
+`else
+            flip_due[comparator] <= #(delay) value;
+`endif
+        endtask
+
+        task automatic show_after(input real delay, input int comparator, input logic [32:0] value);
+`ifdef VERILATOR
+            fork
+                #(delay) output_due[comparator] = value;
+            join_none
+`else
+            output_due[comparator] <= #(delay) value;
+`endif
+        endtask
+        // verilator lint_on UNUSEDSIGNAL
+
         // wire current at the decoder end
         always begin
             wait (parameters_loaded);
-            arrived <= #(route_delay()) w[bit_index];
+            arrive_after(route_delay(), w[bit_index]);
             @(w[bit_index]);
         end
 
@@ -279,13 +334,13 @@ module tl_rx #(
             for (int comparator = LOW; comparator <= HIGH; comparator++) begin
                 crossing = time_to(node, drive, trip(comparator), node_charge());
                 if (crossing >= 0.0)
-                    cross_due[comparator] <= #(crossing) moves;
+                    cross_after(crossing, comparator, moves);
                 if (decided[comparator] !== below[comparator]) begin
                     flip = time_for_charge(node, drive, node_charge(), trip(comparator), side(comparator),
                         comparator_value(range_used(), edge_kind(comparator)) * 1.0e-6 - taken[comparator],
                         crossing >= 0.0 ? crossing : NO_LIMIT);
                     if (flip >= 0.0)
-                        flip_due[comparator] <= #(flip) moves;
+                        flip_after(flip, comparator, moves);
                 end
             end
         endtask
@@ -350,8 +405,8 @@ module tl_rx #(
                     advance();
                     decided[comparator] = below[comparator];
                     shows[comparator]++;
-                    output_due[comparator] <= #(comparator_value(range_used(), edge_kind(comparator) + 1))
-                        {shows[comparator], decided[comparator]};
+                    show_after(comparator_value(range_used(), edge_kind(comparator) + 1), comparator,
+                               {shows[comparator], decided[comparator]});
                     reschedule();
                 end
 

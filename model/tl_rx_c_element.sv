@@ -34,6 +34,18 @@ module tl_rx_c_element #(
 
     assign out = shown;
 
+    // Under Verilator 5.046 each delayed nonblocking assignment keeps one pending update, so a second
+    // one before the first is due replaces it. There every update gets its own process.
+    task automatic show_after(input real delay, input logic [32:0] value);
+`ifdef VERILATOR
+        fork
+            #(delay) due = value;
+        join_none
+`else
+        due <= #(delay) value;
+`endif
+    endtask
+
     // a newer decision cancels a pending one
     task automatic decide;
         logic value;
@@ -51,7 +63,7 @@ module tl_rx_c_element #(
         if (delay == 0.0)
             shown = value;
         else
-            due <= #(delay) {issued, value};
+            show_after(delay, {issued, value});
     endtask
 
     always @(due)

@@ -58,6 +58,8 @@ module tl_tx (
     end
 
     // encoders with their assist pulses
+    // Under Verilator 5.046 each delayed nonblocking assignment keeps one pending update, so a second
+    // one before the first is due replaces it. There every update gets its own process.
     // req_in and data_in reach the steering pairs and the assist after the encoder's switching
     // delay. A pulse starts when the delayed req_in and assist are both high, sinks on a zero and
     // sources on a one for the file's width, and stops early when either falls. The wire carries
@@ -74,9 +76,29 @@ module tl_tx (
         wire data = steered[0];
 
         // verilator lint_off ZERODLY
+        task automatic steer_after(input real delay, input logic [1:0] value);
+`ifdef VERILATOR
+            fork
+                #(delay) steered = value;
+            join_none
+`else
+            steered <= #(delay) value;
+`endif
+        endtask
+
+        task automatic end_pulse_after(input real delay, input int unsigned value);
+`ifdef VERILATOR
+            fork
+                #(delay) due = value;
+            join_none
+`else
+            due <= #(delay) value;
+`endif
+        endtask
+
         always begin
             wait (parameters_loaded);
-            steered <= #(range_value(selected_range(), ENCODER_DELAY)) {req_in, data_in[bit_index]};
+            steer_after(range_value(selected_range(), ENCODER_DELAY), {req_in, data_in[bit_index]});
             @(req_in or data_in[bit_index]);
         end
 
@@ -93,7 +115,7 @@ module tl_tx (
             pulses++;
             pulsing = width > 0.0;
             if (pulsing)
-                due <= #(width) pulses;
+                end_pulse_after(width, pulses);
         endtask
         // verilator lint_on ZERODLY
 
