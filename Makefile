@@ -4,6 +4,7 @@ CORNERS := tt slow_cold slow_hot fast_cold
 RUNS := build/signoff/trilink/spec
 ISLANDS := build/islands.vvp build/bit_islands.vvp build/rangeswitch_islands.vvp
 MODEL := model/tl_tx.sv model/tl_rx.sv model/tl_rx_c_element.sv
+MODEL32 := model/tl_tx32.sv model/tl_rx32.sv
 MODEL_DEPENDS := $(MODEL) model/tl_params.svh
 CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 DRAWN := tl_dmir tl_drest tl_enc tl_assist
@@ -28,7 +29,8 @@ build/%.vvp: tb/%.sv $(wildcard tb/*.svh)
 	iverilog -g2012 -I tb -o $@ $<
 
 # model benches
-model: build/model_words.vvp build/model_bit.vvp build/verilator/model_words
+model: build/model_words.vvp build/model_bit.vvp build/verilator/model_words build/model_bus32.vvp \
+	build/verilator/model_bus32
 
 build/model_words.vvp: tb/model_words.sv $(MODEL_DEPENDS)
 	@mkdir -p build
@@ -42,6 +44,15 @@ build/verilator/model_words: tb/model_words.sv $(MODEL_DEPENDS)
 	@mkdir -p build/verilator
 	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_words \
 		--Mdir build/verilator/model_words.obj -o ../model_words tb/model_words.sv $(MODEL)
+
+build/model_bus32.vvp: tb/model_bus32.sv $(MODEL32) $(MODEL_DEPENDS)
+	@mkdir -p build
+	iverilog -g2012 -I model -s model_bus32 -o $@ tb/model_bus32.sv $(MODEL32) $(MODEL)
+
+build/verilator/model_bus32: tb/model_bus32.sv $(MODEL32) $(MODEL_DEPENDS)
+	@mkdir -p build/verilator
+	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_bus32 \
+		--Mdir build/verilator/model_bus32.obj -o ../model_bus32 tb/model_bus32.sv $(MODEL32) $(MODEL)
 
 # controllers around the model at typical, and their reset test
 build/logic.vvp: tb/logic.sv $(CONTROLLERS) $(MODEL_DEPENDS)
