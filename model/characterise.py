@@ -23,8 +23,8 @@ PAIRS = ("00", "01", "10", "11")
 BIT_RUNS = tuple((range_name, mode) for range_name, _, _ in RANGES for mode, _ in MODES)
 
 # hold of each level in model/encstep.spice and model/decstep.spice, by range
-ENCODER_HOLD_S = {"fast": 30e-9, "slow": 60e-9}
-DECODER_HOLD_S = {"fast": 30e-9, "slow": 80e-9}
+ENCODER_HOLD_S = {"fast": 25e-9, "slow": 40e-9}
+DECODER_HOLD_S = {"fast": 30e-9, "slow": 60e-9}
 STEP_EDGE_S = 0.1e-9
 
 NOMINAL_TEMP_C = 27.0
@@ -345,7 +345,7 @@ def decoder_steps(wave, transfer, hold, inom, temp_c):
     The steps of model/decstep.spice go from idle to a zero, idle, a one and idle, and then again
     with half the overdrive past each trip, each at a multiple of hold. The node crosses a trip
     when it passes its voltage at that trip in the transfer. C n Ut is fitted by the node equation
-    to the time of that crossing after the first zero and the first one (3I), and C_in is their mean
+    to the time of that crossing after the first zero (from I) and the first one (3I from 1.25I), and C_in is their mean
     over the transfer's n Ut. Each comparator edge gives a charge and a gate delay from its two
     overdrives, and an edge that never came is NOT_DECODED in both.
     """
@@ -383,8 +383,9 @@ def decoder_steps(wave, transfer, hold, inom, temp_c):
 
     # C n Ut from i = i0 / (1 + t i0 / (C n Ut)) for the zero and the logistic approach for the one
     zero_charge = (crossings[1] - hold - STEP_EDGE_S / 2) / (1 / low_current - 1 / inom)
-    drive = 3 * inom
-    one_charge = (crossings[3] - 3 * hold - STEP_EDGE_S / 2) * drive / math.log((drive / inom - 1) / (drive / high_current - 1))
+    # the one starts from the 1.25I of the step before it
+    drive, start = 3 * inom, 1.25 * inom
+    one_charge = (crossings[3] - 3 * hold - STEP_EDGE_S / 2) * drive / math.log((drive / start - 1) / (drive / high_current - 1))
     charge = (zero_charge + one_charge) / 2
     thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
     figures = {"c_in_ff": charge / transfer["slope_v"] * 1e15, "slope_factor": transfer["slope_v"] / thermal}

@@ -4,7 +4,7 @@ decoder alone: dc transfer and current steps into its input, for the model's nod
 
 .param inom = {fast * 40u + (1 - fast) * 12u}
 * each level is held long enough for the node to settle at the slow corner
-.param hold = {fast * 30n + (1 - fast) * 80n}
+.param hold = {fast * 30n + (1 - fast) * 60n}
 .csparam tstop = {10 * hold}
 
 vvrx vrx 0 {vrx}

@@ -1,7 +1,7 @@
 encoder and assist into a fixed load: switching delay and pulse, for the model
 
 .param inom = {fast * 40u + (1 - fast) * 12u}
-.param hold = {fast * 30n + (1 - fast) * 60n}
+.param hold = {fast * 25n + (1 - fast) * 40n}
 .csparam hold = {hold}
 .csparam tstop = {9 * hold}
 

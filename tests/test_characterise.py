@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -10,72 +11,13 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import characterise  # noqa: E402
 from linkmeas import MeasureError, read_wave  # noqa: E402
-from modelwaves import DECODE_SYMBOLS, SINK, SOURCE, ctree_wave, decode_wave  # noqa: E402
-
-# symbols 0 to 6 are: 0 from idle, then the pairs 00, 01, 11, 10 and 01, and 1 from idle
-LATENCIES = {0: 3.0e-9, 1: 2.0e-9, 2: 4.0e-9, 3: 2.5e-9, 4: 3.5e-9, 5: 4.5e-9, 6: 5.5e-9}
-RELEASES = {0: 1.0e-9, 1: 1.5e-9, 2: 2.0e-9, 3: 2.5e-9, 4: 3.0e-9, 5: 1.2e-9, 6: 0.8e-9}
-
+from modelwaves import ctree_wave  # noqa: E402
+from stepwaves import encoder_wave, step_wave, transfer_wave  # noqa: E402
 
 def wave(text, tmp_path, name="wave.txt"):
     path = tmp_path / name
     path.write_text(text)
     return read_wave(path)
-
-
-def test_sequence_matches_the_island():
-    source = (ROOT / "tb" / "decode_islands.sv").read_text()
-    bits = source.split("SEQUENCE = 7'b")[1][:7]
-    assert tuple(int(bit) for bit in bits) == characterise.SYMBOLS == DECODE_SYMBOLS
-
-
-def test_decode_each_key_known(tmp_path):
-    table = characterise.decode_latencies(wave(decode_wave(LATENCIES, RELEASES), tmp_path), "5")
-    assert table["first0"] == pytest.approx(3.0, abs=0.02)
-    assert table["00"] == pytest.approx(2.0, abs=0.02)
-    assert table["01"] == pytest.approx(4.5, abs=0.02)
-    assert table["11"] == pytest.approx(2.5, abs=0.02)
-    assert table["10"] == pytest.approx(3.5, abs=0.02)
-    assert table["first1"] == pytest.approx(5.5, abs=0.02)
-    assert table["release0"] == pytest.approx(3.0, abs=0.02)
-    assert table["release1"] == pytest.approx(2.5, abs=0.02)
-
-
-def test_decode_short_bit_is_its_own(tmp_path):
-    table = characterise.decode_latencies(wave(decode_wave(LATENCIES, RELEASES), tmp_path), "1")
-    assert all(value == pytest.approx(1.0, abs=0.02) for value in table.values())
-
-
-@pytest.mark.parametrize("early,late", [(5.0e-9, 4.2e-9), (4.2e-9, 5.0e-9)])
-def test_decode_worst_of_a_repeated_pair_in_both_orders(tmp_path, early, late):
-    table = characterise.decode_latencies(wave(decode_wave({2: early, 5: late}), tmp_path), "5")
-    assert table["01"] == pytest.approx(5.0, abs=0.02)
-
-
-@pytest.mark.parametrize("early,late", [(2.6e-9, 1.1e-9), (1.1e-9, 2.6e-9)])
-def test_decode_worst_release_in_both_orders(tmp_path, early, late):
-    table = characterise.decode_latencies(wave(decode_wave(release={2: early, 3: late}), tmp_path), "5")
-    assert table["release1"] == pytest.approx(2.6, abs=0.02)
-
-
-def test_decode_hung_bit_marks_what_it_never_reached(tmp_path):
-    table = characterise.decode_latencies(wave(decode_wave(LATENCIES, stop=2), tmp_path), "5")
-    assert table["first0"] == pytest.approx(3.0, abs=0.02)
-    assert table["00"] == pytest.approx(2.0, abs=0.02)
-    for key in ("01", "10", "11", "first1", "release1"):
-        assert table[key] == characterise.NOT_DECODED
-
-
-@pytest.mark.parametrize("index,key", [(2, "01"), (4, "10")])
-def test_decode_wrong_symbol_is_not_decoded(tmp_path, index, key):
-    table = characterise.decode_latencies(wave(decode_wave(LATENCIES, wrong=(index,)), tmp_path), "5")
-    assert table[key] == characterise.NOT_DECODED
-
-
-def test_decode_missing_column_fails(tmp_path):
-    text = decode_wave().replace("rq5", "rqx")
-    with pytest.raises(MeasureError):
-        characterise.decode_latencies(wave(text, tmp_path), "5")
 
 
 def test_ack_delays_known(tmp_path):
@@ -134,78 +76,6 @@ def test_simulation_faults_are_caught(output, code):
 
 def test_clean_simulation_passes():
     characterise.check_simulation("deck", "Note: Dynamic gmin stepping completed\nlow_pct = 47\n", 0, "deck.log")
-
-
-LEVEL_KEYS = ("idle_ua", "zero_ua", "one_ua", "bias_ua", "trip_low_ua", "trip_high_ua",
-              "assist_sink_ua", "assist_sink_ns", "assist_source_ua", "assist_source_ns")
-LATENCY_KEYS = ("first0", "first1", "00", "01", "10", "11", "release0", "release1")
-
-
-def test_parameter_file_has_every_key(tmp_path):
-    levels = {name: {key: 1.0 for key in LEVEL_KEYS} for name, _, _ in characterise.RANGES}
-    latencies = {name: {mode: {route: {key: 2.0 + k for k, key in enumerate(LATENCY_KEYS)} for route, _ in characterise.ROUTES}
-                        for mode, _ in characterise.MODES} for name, _, _ in characterise.RANGES}
-    latencies["slow"]["plain"]["1mm"]["release1"] = 7.5
-    delays = {"done_rise_ns": 0.3, "done_fall_ns": 0.4, "ack_rise_ns": 1.5, "ack_fall_ns": 1.2}
-    path = tmp_path / "params.txt"
-    characterise.write_parameters(path, "tt", levels, latencies, delays)
-    lines = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    keys = [fields[0] for fields in lines]
-    assert all(len(fields) == 2 for fields in lines)
-    assert len(keys) == len(set(keys)) == 1 + 2 * 10 + 2 * 2 * 2 * 8 + 4
-    values = {fields[0]: fields[1] for fields in lines}
-    assert values["slow.plain.1mm.release1_ns"] == "7.5" and values["slow.assist.1mm.release1_ns"] == "9"
-    assert "fast.assist_sink_ns" in keys and "fast.trip_high_ua" in keys
-
-
-# assist pulses
-
-def test_assist_pulses_known(tmp_path):
-    pulses = characterise.assist_pulses(wave(decode_wave(LATENCIES, RELEASES), tmp_path), "5")
-    assert pulses["assist_sink_ua"] == pytest.approx(SINK[0] * 1e6, rel=1e-3)
-    assert pulses["assist_sink_ns"] == pytest.approx(SINK[1] * 1e9, rel=1e-3)
-    assert pulses["assist_source_ua"] == pytest.approx(SOURCE[0] * 1e6, rel=1e-3)
-    assert pulses["assist_source_ns"] == pytest.approx(SOURCE[1] * 1e9, rel=1e-3)
-
-
-def test_assist_pulses_of_the_short_bit_are_its_own(tmp_path):
-    pulses = characterise.assist_pulses(wave(decode_wave(LATENCIES, RELEASES), tmp_path), "1")
-    assert pulses == pytest.approx({"assist_sink_ua": 10.0, "assist_sink_ns": 0.5,
-                                    "assist_source_ua": 10.0, "assist_source_ns": 0.5}, rel=1e-3)
-
-
-# zeros are symbols 0, 1 and 4, ones 2, 3, 5 and 6
-@pytest.mark.parametrize("outlier", [0, 4])
-def test_assist_pulse_is_the_median_of_its_symbols(tmp_path, outlier):
-    pulses = {outlier: (200e-6, 3.0e-9), 1: (90e-6, 1.6e-9), 2: (60e-6, 0.7e-9), 3: (75e-6, 1.1e-9),
-              5: (74e-6, 1.05e-9), 6: (300e-6, 4.0e-9)}
-    result = characterise.assist_pulses(wave(decode_wave(pulses=pulses), tmp_path), "5")
-    # the width is the median charge over the median peak: zeros of 600, 144 and 120 fC, and ones
-    # whose two middle pulses carry 77.7 and 82.5 fC
-    assert result["assist_sink_ua"] == pytest.approx(90.0, rel=1e-3)
-    assert result["assist_sink_ns"] == pytest.approx(144.0 / 90.0, rel=1e-3)
-    assert result["assist_source_ua"] == pytest.approx((74.0 + 75.0) / 2, rel=1e-3)
-    assert result["assist_source_ns"] == pytest.approx((77.7 + 82.5) / (74.0 + 75.0), rel=1e-3)
-
-
-def test_no_assist_gives_no_pulse(tmp_path):
-    pulses = characterise.assist_pulses(wave(decode_wave(assist=False), tmp_path), "5")
-    assert pulses == {"assist_sink_ua": 0.0, "assist_sink_ns": 0.0, "assist_source_ua": 0.0, "assist_source_ns": 0.0}
-
-
-def test_assist_pulses_missing_column_fails(tmp_path):
-    text = decode_wave().replace("i(vpulse5)", "i(vpulsex)")
-    with pytest.raises(MeasureError):
-        characterise.assist_pulses(wave(text, tmp_path), "5")
-
-
-def test_hung_bit_gives_the_pulses_it_completed(tmp_path):
-    pulses = {0: (50e-6, 1.0e-9), 1: (60e-6, 1.0e-9), 4: (300e-6, 1.0e-9)}
-    result = characterise.assist_pulses(wave(decode_wave(pulses=pulses, stop=4), tmp_path), "5")
-    assert result["assist_sink_ua"] == pytest.approx(55.0, rel=1e-3)
-    assert result["assist_source_ua"] == pytest.approx(SOURCE[0] * 1e6, rel=1e-3)
-    result = characterise.assist_pulses(wave(decode_wave(stop=2), tmp_path), "5")
-    assert result["assist_source_ua"] == result["assist_source_ns"] == 0.0
 
 
 # decks
@@ -295,3 +165,159 @@ def test_island_programs_are_linked_into_the_run_folder(tmp_path):
     assert 'sim_args=["bit_islands.vvp"]' in text
     assert "$ROOT/bench/route.spice" in text
     assert (tmp_path / "bit_islands.vvp").resolve() == ROOT / "build" / "bit_islands.vvp"
+
+
+# route constants, read and not fitted
+
+HEADER = ".lib x mos_tt\n.temp 105\n.param vdd=1.2\n.param rroute=1.31\n.param croute=1.15\n"
+
+
+def test_route_constants_follow_the_deck_and_the_corner():
+    route = (ROOT / "bench" / "route.spice").read_text()
+    block = characterise.route_constants(route, HEADER)
+    assert block["temp_c"] == 105.0
+    assert block["route_ohm_per_mm"] == pytest.approx(229 * 1.31 * (1 + 3.5e-3 * 78))
+    assert block["route_ff_per_mm"] == pytest.approx(262.7 * 1.15)
+
+
+@pytest.mark.parametrize("route,header", [
+    (".param rsec={229*len*rroute/5}\n", HEADER),
+    (None, HEADER.replace(".param croute=1.15\n", "")),
+    (None, HEADER.replace(".temp 105\n", "")),
+])
+def test_route_constants_missing_fail(route, header):
+    with pytest.raises(MeasureError):
+        characterise.route_constants(route or (ROOT / "bench" / "route.spice").read_text(), header)
+
+
+# node equation
+
+def test_node_falls_as_one_over_time_at_no_drive():
+    assert characterise.node_after(40e-6, 0.0, 2e-9, 80e-15) == pytest.approx(40e-6 / (1 + 1.0))
+
+
+def test_node_approaches_its_drive_with_c_n_ut_over_the_drive():
+    # from 40 uA towards 80 uA, the distance to the drive shrinks as exp(-t j / (C n Ut)) at first
+    early = characterise.node_after(40e-6, 80e-6, 0.1e-12, 80e-15)
+    assert (early - 40e-6) / 0.1e-12 == pytest.approx(40e-6 * 40e-6 / 80e-15, rel=1e-3)
+    assert characterise.node_after(40e-6, 80e-6, 100e-9, 80e-15) == pytest.approx(80e-6, rel=1e-6)
+
+
+def test_overdrive_charge_is_the_integral_past_the_trip():
+    # at no drive from the trip: the integral of i0 / (1 + t i0 / K) less the trip current
+    charge = characterise.overdrive_charge(20e-6, 0.0, 2e-9, 40e-15, 20e-6, -1.0)
+    assert charge == pytest.approx(20e-6 * 2e-9 - 40e-15 * math.log(1 + 1.0), rel=1e-6)
+    assert characterise.time_for_charge(20e-6, 0.0, 40e-15, 20e-6, -1.0, charge) == pytest.approx(2e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("fast_first", [True, False])
+def test_comparator_fit_recovers_charge_and_gate(fast_first):
+    trip, charge, wanted, gate = 24e-6, 30e-15, 5e-15, 0.4e-9
+    drives = [0.0, 14e-6]
+    delays = [characterise.time_for_charge(trip, drive, charge, trip, -1.0, wanted) + gate for drive in drives]
+    assert delays[0] < delays[1]
+    if fast_first:
+        fitted = characterise.comparator_fit(delays, drives, trip, charge, -1.0)
+        assert fitted == pytest.approx((wanted, gate), rel=1e-3)
+    else:
+        # the slower edge given first has no fit with a gate of 0 or more
+        fitted = characterise.comparator_fit(delays[::-1], drives[::-1], trip, charge, -1.0)
+        assert fitted[1] >= 0.0 and fitted != pytest.approx((wanted, gate), rel=1e-2)
+
+
+# encoder and decoder block runs
+
+LEVELS = {"idle_ua": 40.0, "zero_ua": 0.2, "one_ua": 80.0}
+
+
+def test_encoder_steps_known(tmp_path):
+    text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9), (110e-6, 1.1e-9))
+    found = characterise.encoder_steps(wave(text, tmp_path), 30e-9, LEVELS)
+    assert found["encoder_delay_ns"] == pytest.approx(0.3, abs=0.02)
+    assert found["assist_sink_ua"] == pytest.approx(150.0, rel=0.02)
+    assert found["assist_sink_ns"] == pytest.approx(1.2, rel=0.02)
+    assert found["assist_source_ua"] == pytest.approx(110.0, rel=0.02)
+    assert found["assist_source_ns"] == pytest.approx(1.1, rel=0.02)
+
+
+def test_encoder_steps_without_a_pulse_fail(tmp_path):
+    text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9), (0.0, 0.0))
+    with pytest.raises(MeasureError):
+        characterise.encoder_steps(wave(text, tmp_path), 30e-9, LEVELS)
+
+
+def test_encoder_steps_missing_column_fail(tmp_path):
+    text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9), (110e-6, 1.1e-9))
+    with pytest.raises(MeasureError):
+        characterise.encoder_steps(wave(text.replace("i(vload)", "i(vother)"), tmp_path), 30e-9, LEVELS)
+
+
+def test_transfer_known(tmp_path):
+    found = characterise.decoder_transfer(wave(transfer_wave(0.045), tmp_path))
+    assert found["low"] == pytest.approx(0.48, abs=0.006) and found["high"] == pytest.approx(1.47, abs=0.006)
+    assert found["slope_v"] == pytest.approx(0.045, rel=0.01)
+
+
+def test_transfer_with_trips_on_one_side_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        characterise.decoder_transfer(wave(transfer_wave(0.045, low=1.2), tmp_path))
+
+
+COMPARATORS = {"low_fall": (2e-15, 0.7e-9), "low_rise": (1e-15, 2.0e-9),
+               "high_rise": (6e-15, 0.5e-9), "high_fall": (15e-15, 1.3e-9)}
+
+
+@pytest.fixture(scope="module")
+def steps(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("steps")
+    charge = 0.8e-12 * 0.047
+    transfer = characterise.decoder_transfer(wave(transfer_wave(0.047), folder, "dc.txt"))
+    text = step_wave(30e-9, 40e-6, charge, 0.047, COMPARATORS, low=transfer["low"], high=transfer["high"])
+    return folder, transfer, text
+
+
+def test_decoder_steps_known(steps):
+    folder, transfer, text = steps
+    found = characterise.decoder_steps(wave(text, folder), transfer, 30e-9, 40e-6, 27.0)
+    assert found["c_in_ff"] == pytest.approx(800.0, rel=0.03)
+    assert found["slope_factor"] == pytest.approx(0.047 / (characterise.BOLTZMANN_OVER_Q * 300.15), rel=1e-3)
+    for name, (charge, gate) in COMPARATORS.items():
+        assert found[f"comparator_{name}_fc"] == pytest.approx(charge * 1e15, rel=0.1, abs=0.2), name
+        assert found[f"comparator_{name}_ns"] == pytest.approx(gate * 1e9, abs=0.05), name
+
+
+def test_decoder_edge_that_never_came_is_not_decoded(steps, tmp_path):
+    _, transfer, _ = steps
+    text = step_wave(30e-9, 40e-6, 0.8e-12 * 0.047, 0.047, COMPARATORS, low=transfer["low"], high=transfer["high"],
+                     missing=(7,))
+    found = characterise.decoder_steps(wave(text, tmp_path), transfer, 30e-9, 40e-6, 27.0)
+    assert found["comparator_high_rise_fc"] == found["comparator_high_rise_ns"] == characterise.NOT_DECODED
+    assert found["comparator_low_fall_ns"] > 0
+
+
+def test_decoder_steps_missing_column_fail(steps, tmp_path):
+    _, transfer, text = steps
+    with pytest.raises(MeasureError):
+        characterise.decoder_steps(wave(text.replace("v(w)", "v(q)"), tmp_path), transfer, 30e-9, 40e-6, 27.0)
+
+
+def test_parameter_file_has_every_key_once(tmp_path):
+    levels = {name: {key: 1.0 + k for k, key in enumerate(characterise.RANGE_KEYS)} for name, _, _ in characterise.RANGES}
+    block = {key: 2.0 for key in characterise.BLOCK_KEYS}
+    path = tmp_path / "params.txt"
+    characterise.write_parameters(path, "tt", levels, block)
+    lines = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    keys = [fields[0] for fields in lines]
+    assert all(len(fields) == 2 for fields in lines)
+    assert len(keys) == len(set(keys)) == 1 + 2 * len(characterise.RANGE_KEYS) + len(characterise.BLOCK_KEYS)
+    values = {fields[0]: fields[1] for fields in lines}
+    assert values["slow.c_in_ff"] == "12" and values["route_ff_per_mm"] == "2"
+    assert "model/characterise.py" in path.read_text().splitlines()[0]
+
+
+def test_parameter_keys_match_the_model():
+    source = (ROOT / "model" / "tl_params.svh").read_text()
+    for key in characterise.RANGE_KEYS:
+        assert f'".{key}"' in source, key
+    for key in characterise.BLOCK_KEYS:
+        assert f'"{key}"' in source, key
