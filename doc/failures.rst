@@ -217,3 +217,25 @@ Node B above the planned 20 fF
    needed gives node B about 14 fF of its own, so the drawn node reads 28 to 30 fF over the
    corners, under the schematic's 32 to 35 fF with its wiring estimate that every latency run before
    the layout assumed. tl_drest's own rows hold node A at 20 fF and node B at 32 fF.
+
+The model played back its reference
+   The first model read a latency per pair of successive symbols from a decoder block run for 1 mm
+   and 5 mm only. That run held the route, tl_assist and tl_dec with the one-bit bench's
+   acknowledge delays, so it was nearly the circuit that model_latency compared it with, and its
+   2 to 4% agreement showed repeatability rather than a model. Any other route length took one of
+   the two tables. It also decoded a one with vdd at 0 V, took both range pins high as a valid
+   range, and under Verilator turned a missing bias into valid symbols, and its bench passed with
+   every latency twenty times over because it checked data only. The model now computes each
+   latency from the node equation, the route's R and C per mm, the assist's charge and the
+   comparator charge and gate delays, with parameters from block runs that leave the reference
+   circuit out (model/encstep.spice, model/decstep.spice, enc, trip, ctree and route.spice). It
+   shows x with valid low in the undefined states, and its bench holds every latency and
+   handshake from a settled idle to known answers, which a doubled delay fails.
+
+Verilator dropped pending delayed assignments
+   In Verilator 5.046 a delayed nonblocking assignment keeps one pending update per statement, so
+   a second one before the first is due replaced it at the first's time. The model's encoder
+   steering (data_in, then req_in 0.3 ns later against a 0.32 ns delay) and its cancelled trip
+   events then fired early, and the known-answer bench failed only under Verilator. Each delayed
+   update now runs in its own forked process under Verilator. Icarus Verilog lost the task
+   arguments of such a fork, so it keeps the plain delayed assignment.

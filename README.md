@@ -75,10 +75,18 @@ and after each range change. tl_rx_ctrl synchronises done, takes no word before 
 once after reset, captures data_out, raises rx_ack only after the capture and lowers it only after
 it has seen done low. flow/run.sh takes both through the kit's stock OpenROAD flow.
 
-The real-number model (model/) has the pins of tl_tx and tl_rx and reads its levels, trip currents
-and per-pair latencies from model/params/CORNER.txt. model/characterise.py, the `model` bench of
-signoff, writes that file at each corner from block runs, then compares the model with the one-bit
-transistor bench and runs the model's self-checking bench under Icarus Verilog and Verilator.
+The real-number model (model/) has the pins of tl_tx and tl_rx, with a valid output on tl_rx and a
+route length in mm per bit, and computes each symbol's latency at every event: the encoder's
+switching delay, the assist's rectangle of charge, the route's 0.38 R C delay, the input node's
+K di/dt = i (j - i) with K = (C_in + C_route) n kT/q, the overdrive charge that each comparator node
+takes after its trip, and the gate, completion and acknowledge delays. The node carries over from
+symbol to symbol. Supplies out of range, range pins not one-hot, a missing or settling bias and a
+wire within 10% of I of a trip give x with valid low. model/characterise.py, the `model` bench of
+signoff, takes every parameter from block runs at each corner (encoder and assist into a fixed
+load, the decoder alone under current steps, the trip, ctree and enc benches, and route.spice's own
+constants), runs the model's benches under Icarus Verilog and Verilator, and compares the model
+with the one-bit transistor bench. model/tl_tx32.sv and model/tl_rx32.sv make the 32-bit bus of
+eight slices.
 doc/datasheet.rst describes the pins, timing, controllers and model, with the specification table.
 
 ## Results
