@@ -495,88 +495,394 @@ the two synchroniser clocks before it is captured.
 Model
 -----
 
-model/tl_tx.sv and model/tl_rx.sv have exactly the pins of the macros, with real currents on w[3:0],
-wbias and iref and real supplies. Both read the parameter file named by the plusarg
-``+trilink_params=model/params/CORNER.txt`` at time 0, and stop with $fatal on a missing, unknown,
-repeated or garbled entry. tl_rx takes the parameter LONG_ROUTE (4'b1100 by default), whose bits mark
-the bits on 5 mm routes.
+model/tl_tx.sv and model/tl_rx.sv have the pins of the macros, with real currents on w[3:0], wbias
+and iref and real supplies, and tl_rx adds the output valid. Both read the parameter file named by
+the plusarg ``+trilink_params=model/params/CORNER.txt`` at time 0, and stop with $fatal on a missing,
+unknown, repeated or garbled entry. tl_rx takes the route length of each bit in mm as the real
+parameters ROUTE0_MM to ROUTE3_MM (1, 1, 5 and 5 by default). model/tl_tx32.sv and
+model/tl_rx32.sv place eight slices on one bias line with one completion over the 32 req_out and
+one acknowledge (ROUTE_MM, 5 by default). The completion delays there are the four-bit tree's
+scaled by 5/2, because a tree of two-input C-elements is five deep over 32 inputs and two deep over
+four.
 
-The encoder steers its 1x leg to the wire at idle and its 2x leg in a one, with the levels of the
-file scaled by iref/10 uA. With assist high, the rise of req_in adds the assist pulse to each wire,
-a sink in a zero and a source in a one, of the file's peak current (scaled like the levels) for the
-file's width, and the pulse ends early if req_in or assist falls. An unknown assist pin makes the
-wire unknown for the width of the pulse. Each decoder compares its wire current with the file's trip
-currents scaled by wbias, and finds the range from wbias. A symbol reaches req_out and data_out
-after the latency of its pair of successive symbols on its route, the first symbol after reset or a
-range change after the settled-idle latency, and the return to idle after the release time of the
-symbol that ends. Each latency comes from the assisted table when the wire current, as the symbol
-arrives, lies past the symbol's level by more than a tenth of the idle level, and from the plain
-table otherwise, and a release takes the table of the symbol that it ends. done and wack are
-C-elements with the rise and fall delays of the completion tree and of the acknowledge path, the
-latter taken to island A's end of the route.
+Each symbol's latency is computed from the following equations at every event, and nothing is
+played back from a table.
 
-The parameter files are written by model/characterise.py, the command bench ``model`` of
-signoff/trilink.toml, from block runs at each corner: tl_enc's levels over a 5 mm route
-(bench/enc.spice), the trip currents with the whole bias chain (bench/trip.spice), the completion
-tree with the acknowledge path (bench/ctree.spice), and a 5 mm and a 1 mm bit with the route,
-tl_assist and tl_dec (model/decode.spice), whose island emulates the acknowledge by the ctree run's
-delays so that every pair is taken at the one-bit bench's shortest turnaround. The decoder run is
-made with the assist on and off in both ranges. The pulse is read from an ammeter in the 5 mm bit's
-assist. Its current is the median peak over the symbols of its kind, and its width is the median
-charge over that peak. The same command then runs the model's self-checking bench (all 16 words in
-both ranges with the assist on, then again with it off) under Icarus Verilog and Verilator, and the
-one-bit transistor bench and the model at that corner in both ranges and both modes. A run takes
-264 CPU s at slow_cold, the slowest corner. model/params/ holds the files of the four corners, each
-written by model/characterise.py.
-
-The model does not draw supply current, carries no mismatch or noise, steps the levels at a range
-change instead of ramping them, and uses the shortest-turnaround latency whatever the turnaround, so
-that a slower island sees the model up to a few percent slow.
-
-.. list-table:: model against the one-bit transistor bench, worst latency of transistors and model
+.. list-table:: model equations
    :header-rows: 1
 
-   * - Corner
-     - Fast range, assist high
-     - Fast range, assist low
-     - Slow range, assist high
-     - Slow range, assist low
-     - Largest error (limit 15%)
-     - Self-checking bench failures
-   * - tt
-     - 2.53, 2.51 ns
-     - 5.71, 5.77 ns
-     - 4.35, 4.32 ns
-     - 11.59, 11.63 ns
-     - 2.68%
-     - 0
-   * - slow_cold
-     - 3.05, 3.02 ns
-     - 7.04, 7.13 ns
-     - 4.97, 4.91 ns
-     - 12.95, 12.97 ns
-     - 2.67%
-     - 0
-   * - slow_hot
-     - 4.06, 3.99 ns
-     - 8.59, 8.61 ns
-     - 6.09, 5.86 ns
-     - 15.61, 15.69 ns
-     - 3.77%
-     - 0
-   * - fast_cold
-     - 1.98, 1.95 ns
-     - 4.53, 4.51 ns
-     - 3.64, 3.61 ns
-     - 9.85, 9.96 ns
-     - 2.21%
-     - 0
+   * - Stage
+     - Equation
+     - Parameters
+   * - Encoder
+     - the wire current steps to zero_ua, idle_ua or one_ua (scaled by iref/10 uA) encoder_delay_ns
+       after req_in or data_in
+     - idle_ua, zero_ua, one_ua, encoder_delay_ns
+   * - Assist
+     - with assist high, the rise of req_in adds a rectangle of -assist_sink_ua (zero) or
+       +assist_source_ua (one) for assist_sink_ns or assist_source_ns, ended early by req_in or
+       assist falling
+     - assist_sink_ua, assist_sink_ns, assist_source_ua, assist_source_ns
+   * - Route
+     - R = route_ohm_per_mm L and C_r = route_ff_per_mm L. The wire current reaches the decoder
+       0.38 R C_r later (the 50% delay of a distributed RC line), and C_r is added to the input node
+     - route_ohm_per_mm, route_ff_per_mm, ROUTEn_MM
+   * - Input node
+     - K di/dt = i (j - i) with K = (c_in_ff + C_r) n kT/q, for the diode current i and the wire
+       current j at the decoder. For j = 0, i = i0/(1 + t/tau0) with tau0 = K/i0. Otherwise
+       i = j/(1 + (j/i0 - 1) exp(-j t/K)), an exponential approach to the idle or one level
+     - c_in_ff, slope_factor (n), temp_c
+   * - Comparators
+     - a comparator starts to switch when i crosses trip_low_ua or trip_high_ua (scaled by wbias).
+       Its node must then take the overdrive charge, the integral of (i - trip) = (j - trip) t -
+       K ln(i/i_trip), equal to comparator_EDGE_fc, and the restoring gates add comparator_EDGE_ns.
+       A crossing back before that cancels the edge
+     - trip_low_ua, trip_high_ua, bias_ua, comparator_{low_fall, low_rise, high_rise, high_fall}_{fc, ns}
+   * - Outputs
+     - req_out is low only at idle and data_out follows the 1.5I comparator alone
+     -
+   * - Completion and acknowledge
+     - done is the C-element of the four req_out after done_rise_ns or done_fall_ns, and wack the
+       C-element of done and rx_ack after ack_rise_ns or ack_fall_ns, to island A's end of the route
+     - done_rise_ns, done_fall_ns, ack_rise_ns, ack_fall_ns
 
-The error is taken over the first symbol and the four pairs of successive symbols of the one-bit
-bench (bench/bit.spice), in each range and mode. The self-checking bench
-(tb/model_words.sv) sends all 16 words with the assist on in the slow range and then in the fast
-range, and again with it off in the fast range and then in the slow range, and checks each one
-received, under Icarus Verilog and under Verilator.
+The diode current and the time of its last change carry over from symbol to symbol, so a short
+turnaround, a stall and a settled idle follow from the same equations. A bias step moves both trips
+at once, and a trip that passes the node starts its comparator as a crossing does.
+
+valid is low, and every output that the condition reaches is x under Icarus Verilog, in these
+states. Verilator has two states, so there the outputs read 0 and only valid tells.
+
+.. list-table:: undefined states of the model
+   :header-rows: 1
+
+   * - State
+     - Outputs
+   * - vdd or vrx outside 1.08 to 1.32 V
+     - tl_tx drives every wire and wbias unknown, tl_rx shows x on every bit
+   * - range pins not one-hot (both high or both low)
+     - tl_tx drives every wire and wbias unknown
+   * - bias line below half the slow range's bias_ua, or unknown
+     - x on every bit
+   * - within t_settle (500 ns) of a range change, or of the bias coming up after time 0
+     - an idle wire shows idle, a symbol shows x; the node restarts from its settled level at the end
+   * - wire current within 10% of I of either trip
+     - x on that bit. The band is three sigma of the 1.5I trip's mismatch (3.16% of I, 100
+       samples at tt), rounded up
+   * - a comparator edge whose block run did not complete (-1 in the file)
+     - $fatal with the key's name when the edge is needed
+
+An unknown current travels as -1e30 A and not as NaN, because Verilator finds every NaN changed and
+never settles an event control on it.
+
+The parameter files are written by model/characterise.py, the command bench ``model`` of
+signoff/trilink.toml, from block runs at each corner that hold no part of the one-bit bench's
+reference circuit in its place:
+
+.. list-table:: model characterisation
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+   * - bench/enc.spice, tl_bias and tl_enc into a 5 mm route and a diode load
+     - idle_ua, zero_ua, one_ua
+   * - bench/trip.spice, one decoder with the whole bias chain from iref
+     - trip_low_ua, trip_high_ua, bias_ua
+   * - model/encstep.spice, tl_bias, tl_enc and tl_assist into a 0 V ammeter at 0.3 V, symbols with
+       the assist low and high
+     - encoder_delay_ns (mean of a zero, a one and their returns, from req_in at half the supply
+       to the current halfway), the pulses (width the time above I, current the charge over the
+       width)
+   * - model/decstep.spice, tl_rxbias and tl_dec alone, the bias line fed 0.5I, the input driven
+       by current steps with 100 ps edges through 10 Mohm and 20 fF
+     - slope_factor from the DC transfer between the two trips, c_in_ff from the time to each
+       trip after a step from I to 0 and from 1.25I to 3I, and each comparator edge's charge and
+       gate delay from the same edge at two overdrives
+   * - bench/route.spice and the corner's rroute, croute and temperature (read, not fitted)
+     - route_ohm_per_mm (229 ohm/mm with tc1 3.5e-3/K), route_ff_per_mm (262.7 fF/mm)
+   * - bench/ctree.spice, the completion tree and the acknowledge path
+     - done_rise_ns, done_fall_ns, ack_rise_ns, ack_fall_ns
+
+The same command then runs the model's benches under Icarus Verilog and Verilator, and compares the
+model with the one-bit transistor bench (bench/bit.spice, 5 mm) in both ranges and both modes.
+tb/model_words.sv sends the 16 words from a settled idle (2 us apart) in the slow range with the
+assist high, the fast range with it high, then low, and the slow range with it low, and holds each
+bit's latency and release and both halves of each handshake to known answers that it computes from
+the same equations in its own code (within 0.5% and 5 ps). Every word is then sent again at the
+shortest turnaround and only its data checked, and the bench ends with each undefined state above.
+A model whose encoder, route, comparator gate or completion delay, or whose node charge, is doubled
+fails it (tests/test_model.py), and so does the planted fault model_latency_double. tb/model_bus32.sv
+sends 16 32-bit words in each range through tl_tx32 and tl_rx32.
+
+The parameters of the four corners follow. The slow-range keys are those of 12 uA and the fast-range
+keys those of 40 uA.
+
+.. list-table:: model parameters per corner, model/params/ (``signoff sim signoff/trilink.toml model --corner CORNER --samples 0 -j 2``, by hand)
+   :header-rows: 1
+
+   * - Key
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - fast.idle_ua
+     - 40.32
+     - 40.01
+     - 40.16
+     - 40.78
+   * - fast.zero_ua
+     - 0.1682
+     - 0.1655
+     - 0.2263
+     - 0.1217
+   * - fast.one_ua
+     - 80.56
+     - 79.83
+     - 79.76
+     - 81.5
+   * - fast.bias_ua
+     - 20.05
+     - 19.91
+     - 19.94
+     - 20.14
+   * - fast.trip_low_ua
+     - 19.19
+     - 17.98
+     - 18.37
+     - 18.74
+   * - fast.trip_high_ua
+     - 59.15
+     - 58.05
+     - 57.99
+     - 59.91
+   * - fast.encoder_delay_ns
+     - 0.321
+     - 0.4677
+     - 0.49
+     - 0.1592
+   * - fast.assist_sink_ua
+     - 146.9
+     - 130.1
+     - 131
+     - 155.8
+   * - fast.assist_sink_ns
+     - 1.23
+     - 1.674
+     - 1.375
+     - 1.094
+   * - fast.assist_source_ua
+     - 108.9
+     - 96.95
+     - 100.1
+     - 120.3
+   * - fast.assist_source_ns
+     - 1.172
+     - 1.569
+     - 1.247
+     - 1.02
+   * - fast.c_in_ff
+     - 857
+     - 852
+     - 836.6
+     - 893.7
+   * - fast.slope_factor
+     - 1.838
+     - 1.876
+     - 1.817
+     - 1.863
+   * - fast.comparator_low_fall_fc
+     - 1.067
+     - 4.402
+     - 2.09
+     - 0.8371
+   * - fast.comparator_low_fall_ns
+     - 0.7439
+     - 0.6628
+     - 0.9399
+     - 0.6205
+   * - fast.comparator_low_rise_fc
+     - 0.104
+     - 2.692
+     - 0
+     - 0.5676
+   * - fast.comparator_low_rise_ns
+     - 2.651
+     - 2.45
+     - 3.202
+     - 2.305
+   * - fast.comparator_high_rise_fc
+     - 6.41
+     - 10.7
+     - 8.205
+     - 7.669
+   * - fast.comparator_high_rise_ns
+     - 0.5029
+     - 0.6801
+     - 0.6793
+     - 0.3998
+   * - fast.comparator_high_fall_fc
+     - 22.35
+     - 24.66
+     - 18.39
+     - 24.97
+   * - fast.comparator_high_fall_ns
+     - 1.228
+     - 1.714
+     - 1.425
+     - 1.081
+   * - slow.idle_ua
+     - 12.17
+     - 11.99
+     - 12.06
+     - 12.37
+   * - slow.zero_ua
+     - 0.1649
+     - 0.1622
+     - 0.2187
+     - 0.1201
+   * - slow.one_ua
+     - 24.33
+     - 23.96
+     - 24.11
+     - 24.73
+   * - slow.bias_ua
+     - 6.028
+     - 5.991
+     - 6.006
+     - 6.057
+   * - slow.trip_low_ua
+     - 5.807
+     - 5.779
+     - 5.893
+     - 5.656
+   * - slow.trip_high_ua
+     - 17.89
+     - 17.39
+     - 17.65
+     - 18.01
+   * - slow.encoder_delay_ns
+     - 0.2504
+     - 0.3675
+     - 0.3741
+     - 0.1829
+   * - slow.assist_sink_ua
+     - 46.13
+     - 39.99
+     - 42.09
+     - 50.89
+   * - slow.assist_sink_ns
+     - 3.415
+     - 4.715
+     - 3.65
+     - 3.02
+   * - slow.assist_source_ua
+     - 34.75
+     - 30.46
+     - 32.47
+     - 38.69
+   * - slow.assist_source_ns
+     - 3.303
+     - 4.607
+     - 3.512
+     - 2.894
+   * - slow.c_in_ff
+     - 648
+     - 637.1
+     - 640.8
+     - 670.8
+   * - slow.slope_factor
+     - 1.435
+     - 1.454
+     - 1.419
+     - 1.455
+   * - slow.comparator_low_fall_fc
+     - 0.5539
+     - 2.123
+     - 0.8146
+     - 0.748
+   * - slow.comparator_low_fall_ns
+     - 1.49
+     - 1.482
+     - 1.861
+     - 1.234
+   * - slow.comparator_low_rise_fc
+     - 1.546
+     - 3.361
+     - 0.3533
+     - 2.988
+   * - slow.comparator_low_rise_ns
+     - 4.698
+     - 4.599
+     - 5.864
+     - 4.085
+   * - slow.comparator_high_rise_fc
+     - 5.204
+     - 5.436
+     - 4.641
+     - 6.592
+   * - slow.comparator_high_rise_ns
+     - 0.8437
+     - 1.046
+     - 1.117
+     - 0.6932
+   * - slow.comparator_high_fall_fc
+     - 18.33
+     - 15.13
+     - 14.03
+     - 20.74
+   * - slow.comparator_high_fall_ns
+     - 2.808
+     - 4.636
+     - 2.952
+     - 2.645
+   * - temp_c
+     - 27
+     - -20
+     - 105
+     - -20
+   * - route_ohm_per_mm
+     - 229
+     - 250.6
+     - 381.9
+     - 143.5
+   * - route_ff_per_mm
+     - 262.7
+     - 302.1
+     - 302.1
+     - 223.3
+   * - done_rise_ns
+     - 0.2112
+     - 0.3272
+     - 0.3315
+     - 0.1461
+   * - done_fall_ns
+     - 0.2216
+     - 0.358
+     - 0.3441
+     - 0.1473
+   * - ack_rise_ns
+     - 1.078
+     - 1.65
+     - 1.912
+     - 0.6345
+   * - ack_fall_ns
+     - 1.033
+     - 1.61
+     - 1.834
+     - 0.6071
+
+The error is the largest over the first symbol and the four pairs of successive symbols of the
+one-bit bench in each range and mode, from the same runs. fast_cold misses the 15% of
+model_latency in the slow range with the assist, where a one after a one takes 2.79 ns in the
+model against 2.38 ns on transistors, and the row is listed in signoff/pending. One slope factor
+and one C_in serve both sides of idle, while the input node's n Ut runs from about 35 mV below 0.5I
+to 55 mV above I at tt in the fast range (decstep transfer), so the model is slow on a one that starts below idle.
+A model run took 6.3 to 6.9 CPU minutes, the most at slow_cold.
+
+@@HANDTABLE@@
+
+The model does not draw supply current and carries no mismatch or noise. It steps the levels at a
+range change where tl_bias ramps them, which is why it shows x for a symbol within t_settle.
 
 Specification
 -------------
