@@ -879,7 +879,41 @@ and one C_in serve both sides of idle, while the input node's n Ut runs from abo
 to 55 mV above I at tt in the fast range (decstep transfer), so the model is slow on a one that starts below idle.
 A model run took 6.3 to 6.9 CPU minutes, the most at slow_cold.
 
-@@HANDTABLE@@
+The model was also compared by hand, at tt with the assist high and the parameters of the tt run
+above, on routes of 3 mm and 8 mm, which no characterisation run uses, and at the 5 mm route with a
+slower turnaround, each island reacting in 5 ns instead of 0.05 ns. The transistor runs used copies
+of bench/bit.spice with the route's len set to the length and of tb/bit_handshake.svh with T_REACT
+set to 5.0, run by model/characterise.py's simulate() with the tt run's header and netlist, and the
+model ran tb/model_bit.sv built with ``-P model_bit.ROUTE_MM=3.0`` (or 8.0) or with the slower
+handshake file. The latencies are of transistors and model, worst pair first.
+
+.. list-table:: model against the one-bit transistor bench away from the characterised case (tt, assist high, by hand)
+   :header-rows: 1
+
+   * - Case
+     - Fast range, worst pair
+     - Fast range, largest error
+     - Slow range, worst pair
+     - Slow range, largest error
+   * - 3 mm route
+     - 2.03, 2.16 ns (zero after one)
+     - 7.6% (zero after zero)
+     - 3.45, 3.48 ns (zero after one)
+     - 13.2% (one after one)
+   * - 8 mm route
+     - 3.61, 3.59 ns (one after zero)
+     - 19.9% (zero after zero, 3.03 against 3.63 ns)
+     - 5.50, 5.65 ns (zero after one)
+     - 16.5% (one after one, 4.09 against 4.77 ns)
+   * - 5 mm, 5 ns island turnaround
+     - 2.44, 2.66 ns (zero after one)
+     - 9.8% (zero after zero)
+     - 4.09, 4.17 ns (zero after one)
+     - 9.5% (one after one)
+
+Every symbol decoded in all six pairs of runs. The model stays slow on 8 mm, most on pairs that
+follow the same symbol, where the node starts furthest from idle, so the 15% of model_latency holds
+it at 3 mm and at the slower turnaround but not at 8 mm. These runs took 37 to 61 CPU s each.
 
 The model does not draw supply current and carries no mismatch or noise. It steps the levels at a
 range change where tl_bias ramps them, which is why it shows x for a symbol within t_settle.
@@ -1109,7 +1143,7 @@ slow_hot, 205 mV at fast_cold and 31 mV with fast transistors at 105 C and 1.08 
 at slow_cold and source B at the others.
 
 The array is DRC clean on the kit's KLayout deck and matches its schematic in LVS (signoff/tl_dmir.toml).
-Eight planted faults, each a patch applied to a copy of the project, run in every signoff run. The
+Nine planted faults, each a patch applied to a copy of the project, run in every signoff run. The
 two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
 rebuilds the drawn cell, so the slip reaches the extracted netlist while LVS still matches:
 
@@ -1144,6 +1178,9 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist while LVS sti
    * - tests/faults/rx_ack_follows_done.patch
      - rx_ack follows done instead of the capture
      - logic_bench
+   * - tests/faults/model_latency_double.patch
+     - the model applies the encoder's switching delay twice
+     - model_bench
 
 Layout
 ------

@@ -127,8 +127,8 @@ circuits.
 | assist_sink_charge (own row) | 100 to 260 fC | 137 to 211 fC | every corner, both ranges | signoff run, assist |
 | assist_source_charge (own row) | 85 to 210 fC | 116 to 148 fC | every corner, both ranges | signoff run, assist |
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
-| model_latency | 15% | 2.21 to 3.77%, worst over both ranges and both modes | every corner | signoff run, model |
-| model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
+| model_latency | 15% | 8.82 to 12.03%, and 17.25% at fast_cold (unmet, pending), worst over both ranges and both modes | every corner | by hand, model (signoff sim at each corner) |
+| model_bench | 0 checks | 0 under Icarus Verilog and Verilator, words and 32-bit bus | every corner | by hand, model (signoff sim at each corner) |
 | logic_bench | 0 checks | 0 | model at tt | signoff run, logic |
 | logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff run, logic |
 | flow_violations | 0 | 0 | slow and fast libraries | signoff run, flow |
@@ -212,12 +212,12 @@ corner in these runs, because `signoff sim` does not cross them.
 These runs took about 19 CPU minutes in all, outside CI.
 
 A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
-allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 4.4 CPU minutes at
+allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 6.9 CPU minutes at
 slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a clean clone of
 commit 9982d70 with an empty HOME took 947 s and 97 CPU minutes on 8 cores, with both configurations
 at SIGNOFF PASS. .ci/run prints its own wall time.
 
-Eight planted faults run in every `signoff run`, each a patch applied to a copy of the project.
+Nine planted faults run in every `signoff run`, each a patch applied to a copy of the project.
 The two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
 rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still matches:
 
@@ -231,6 +231,7 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still
 | tests/faults/layout_enc_open_leg.patch | the via that joins one 1x-leg unit's drain to its track in tl_enc is left out | LVS of signoff/tl_enc.toml |
 | tests/faults/layout_assist_short.patch | a stray Via2 shorts start_b to req_in in tl_assist | LVS of signoff/tl_assist.toml |
 | tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
+| tests/faults/model_latency_double.patch | the model applies the encoder's switching delay twice | model_bench |
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
@@ -270,7 +271,7 @@ draws the datasheet's plots from the run folders (it needs matplotlib).
 | spice/ | one subcircuit a cell |
 | bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
 | tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches |
-| model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
+| model/ | the real-number model and its 32-bit bus, its parameter files per corner, and the characterisation command with its encoder and decoder step decks |
 | rtl/ | the island controllers and their synchroniser |
 | flow/ | the OpenROAD flow script, its configurations and constraints |
 | layout/ | the klayout.db scripts that draw tl_dmir, tl_drest, tl_enc and tl_assist, their shared helpers (sg13.py), and the plot script |
