@@ -79,10 +79,18 @@ The logic bench checks island A's pins of tl_tx with a protocol checker (t_su an
 order) and resets each island alone in mid-word. flow/run.sh takes both through the kit's stock
 OpenROAD flow and times the slow library on worst-case and the fast library on best-case RC.
 
-The real-number model (model/) has the pins of tl_tx and tl_rx and reads its levels, trip currents
-and per-pair latencies from model/params/CORNER.txt. model/characterise.py, the `model` bench of
-signoff, writes that file at each corner from block runs, then compares the model with the one-bit
-transistor bench and runs the model's self-checking bench under Icarus Verilog and Verilator.
+The real-number model (model/) has the pins of tl_tx and tl_rx, with a valid output on tl_rx and a
+route length in mm per bit, and computes each symbol's latency at every event: the encoder's
+switching delay, the assist's rectangle of charge, the route's 0.38 R C delay, the input node's
+K di/dt = i (j - i) with K = (C_in + C_route) n kT/q, the overdrive charge that each comparator node
+takes after its trip, and the gate, completion and acknowledge delays. The node carries over from
+symbol to symbol. Supplies out of range, range pins not one-hot, a missing or settling bias and a
+wire within 10% of I of a trip give x with valid low. model/characterise.py, the `model` bench of
+signoff, takes every parameter from block runs at each corner (encoder and assist into a fixed
+load, the decoder alone under current steps, the trip, ctree and enc benches, and route.spice's own
+constants), runs the model's benches under Icarus Verilog and Verilator, and compares the model
+with the one-bit transistor bench. model/tl_tx32.sv and model/tl_rx32.sv make the 32-bit bus of
+eight slices.
 doc/datasheet.rst describes the pins, timing, controllers and model, with the specification table.
 
 ## Results
@@ -123,14 +131,14 @@ circuits.
 | assist_sink_charge (own row) | 100 to 260 fC | 137 to 211 fC | every corner, both ranges | signoff run, assist |
 | assist_source_charge (own row) | 85 to 210 fC | 116 to 148 fC | every corner, both ranges | signoff run, assist |
 | tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
-| model_latency | 15% | 2.21 to 3.77%, worst over both ranges and both modes | every corner | signoff run, model |
-| model_bench | 0 checks | 0 under Icarus Verilog and Verilator | every corner | signoff run, model |
 | logic_bench | 0 checks | 0, protocol checker and mid-word resets included | model at tt | signoff sim, logic |
 | logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff sim, logic |
 | flow_violations | 0 | 0 (routing and antenna) | slow with worst-case RC, fast with best-case RC | signoff sim, flow |
 | flow_electrical_violations (own row) | 0 | 0 (slew, capacitance, fanout) | slow with worst-case RC, fast with best-case RC | signoff sim, flow |
 | flow_setup_slack | 0 ns | 0.185 ns | slow with worst-case RC, fast with best-case RC, 5% derate | signoff sim, flow |
 | flow_hold_slack | 0 ns | 0.074 ns | slow with worst-case RC, fast with best-case RC, 5% derate | signoff sim, flow |
+| model_latency | 15% | 8.82 to 12.03%, and 17.25% at fast_cold (unmet, pending), worst over both ranges and both modes | every corner | by hand, model (signoff sim at each corner) |
+| model_bench | 0 checks | 0 under Icarus Verilog and Verilator, words and 32-bit bus | every corner | by hand, model (signoff sim at each corner) |
 
 Every row of the specification is met. signoff/pending lists two planted schematic faults of the drawn tl_enc and tl_assist, which no longer reach any simulation, the 32-bit bus, the crossings and the datasheet's integration section. The clean-clone .ci/run of commit 2cd9538 took 1568 s and 144 CPU minutes on 8 cores, ending SIGNOFF OPEN for trilink (the two faults) and SIGNOFF PASS for the four drawn cells. The stretch row for the 1.5I
 threshold (3.16% of I against 2.5%) is missed and gates nothing.
@@ -210,12 +218,12 @@ corner in these runs, because `signoff sim` does not cross them.
 These runs took about 19 CPU minutes in all, outside CI.
 
 A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
-allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 4.4 CPU minutes at
+allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 6.9 CPU minutes at
 slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a clean clone of
 commit 9982d70 with an empty HOME took 947 s and 97 CPU minutes on 8 cores, with both configurations
 at SIGNOFF PASS. .ci/run prints its own wall time.
 
-Eight planted faults run in every `signoff run`, each a patch applied to a copy of the project.
+Nine planted faults run in every `signoff run`, each a patch applied to a copy of the project.
 The two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
 rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still matches:
 
@@ -230,6 +238,7 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still
 | tests/faults/layout_assist_short.patch | a stray Via2 shorts start_b to req_in in tl_assist | LVS of signoff/tl_assist.toml |
 | tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
 | tests/faults/tx_no_present.patch | tl_tx_ctrl loses its presentation state, so data_in and req_in change on one edge | logic_bench |
+| tests/faults/model_latency_double.patch | the model applies the encoder's switching delay twice | model_bench |
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
@@ -270,7 +279,7 @@ draws the datasheet's plots from the run folders (it needs matplotlib).
 | spice/ | one subcircuit a cell |
 | bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the route model and its capacitance script, the measurements, the word sequence, the trip sigma shares (tripshare.py with its configuration tripshare.toml), and the synchroniser MTBF (mtbf.spice and mtbf.py with their configuration mtbf.toml) |
 | tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches with the protocol checker |
-| model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
+| model/ | the real-number model and its 32-bit bus, its parameter files per corner, and the characterisation command with its encoder and decoder step decks |
 | rtl/ | the island controllers and their synchroniser |
 | flow/ | the OpenROAD flow script, its configurations and constraints |
 | layout/ | the klayout.db scripts that draw tl_dmir, tl_drest, tl_enc and tl_assist, their shared helpers (sg13.py), and the plot script |
