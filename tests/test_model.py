@@ -66,15 +66,12 @@ def bit(build):
     return icarus(build, "model_bit", [ROOT / "tb" / "model_bit.sv", ROOT / "tb" / "bit_islands.sv", *MODEL], "model_bit")
 
 
+# the Makefile's own Verilator build, which make test has made before the tests run
 @pytest.fixture(scope="session")
-def words_verilator(build):
-    result = run([
-        "verilator", "--binary", "--timing", "-j", "2", "-Wall", f"-I{ROOT / 'model'}",
-        "--top-module", "model_words", "--Mdir", build / "verilator", "-o", "model_words",
-        ROOT / "tb" / "model_words.sv", *MODEL,
-    ])
+def words_verilator():
+    result = run(["make", "-s", "-C", ROOT, "build/verilator/model_words"])
     assert result.returncode == 0, result.stderr
-    return build / "verilator" / "model_words"
+    return ROOT / "build" / "verilator" / "model_words"
 
 
 # words, known answers and illegal states
