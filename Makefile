@@ -9,7 +9,7 @@ CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 DRAWN := tl_dmir tl_drest tl_enc tl_assist
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all build layout model png params plots link trip bit assist shares logic flow tests signoff test clean
+.PHONY: all build layout model png params plots link trip bit assist shares logic flow tests signoff test clean bus32
 
 all: build
 
@@ -80,6 +80,12 @@ assist: build
 # device-group shares of the trip sigma, by hand, outside signoff run
 shares: build
 	signoff sim bench/tripshare.toml tripshare --corner tt --at fast=0 --samples 0 -j 1 --out build/shares
+
+# the 32-bit bus at tt and slow_hot in both ranges, by hand, outside signoff run
+build: build/bus32_islands.vvp
+
+bus32: build
+	signoff sim bench/bus32.toml bus32 bus32trip --corner tt,slow_hot --at fast=1,0 --samples 0 -j 2 --out build/bus32
 
 # documents, from the run folders of the last make signoff
 params:
