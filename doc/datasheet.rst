@@ -924,6 +924,195 @@ The route pins keep the bus order of the routes (wbias, w[0] to w[3], wack) with
 every two, so wack and wbias never sit beside a bit without one. vack and vsack sit at the wack end
 of tl_rx beside tl_ackdrv.
 
+32-bit bus
+----------
+
+The 32-bit bus is eight four-bit slices between two macros, tl_tx32 in island A and tl_rx32 in
+island B. It takes 32 bit routes, one acknowledge route and one bias line, 34 wires where a
+dual-rail bus needs 65. Both macros are schematics built from the leaf cells of tl_tx and tl_rx,
+and their top levels are not drawn.
+
+tl_tx32 holds one tl_bias for the whole bus, 32 tl_enc each with its tl_assist, and one tl_ackrx.
+req_in and assist reach every slice. tl_rx32 holds 32 tl_dec, a completion tree of 31 tl_c2 over
+the 32 req_out with one more tl_c2 for C(done, rx_ack), and one tl_ackdrv on its own supply pins.
+req_out stays inside tl_rx32, because done carries the word's validity, and ngspice does not keep
+a subcircuit's pins beyond the hundredth apart from the deck's parameters (doc/failures.rst).
+
+The bias line carries 0.5I, which is one tl_rxbias's worth. A tl_rxbias in every slice on that line
+would split it eight ways, and one tl_rxbias has legs for four decoders only. tl_rx32 therefore
+terminates the line in one tl_rxbias whose two legs feed the reference diodes of two tl_dmir arrays
+with grounded inputs. Each array's 0.5I source feeds one slice's tl_rxbias and its 1.5I source three
+more, so every slice has a tl_rxbias of its own, fed the line current, with its detector and its
+cascode and clamp gates. The line block's other two legs are grounded and draw nothing.
+
+.. list-table:: pins of tl_tx32
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - island A supply, common ground
+   * - iref
+     - in
+     - 10 uA reference current into tl_bias
+   * - range_fast, range_slow
+     - in
+     - one-hot range select
+   * - assist
+     - in
+     - charge-assist pulses on (high in normal use) or off
+   * - req_in
+     - in
+     - four-phase request of the whole word
+   * - data_in[31:0]
+     - in
+     - bundled data from island A
+   * - ack
+     - out
+     - acknowledge to island A
+   * - w[31:0], wbias
+     - out
+     - bit routes and bias line
+   * - wack
+     - in
+     - acknowledge route
+
+.. list-table:: pins of tl_rx32
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vrx, vss
+     - supply
+     - island B supply, common ground
+   * - vack, vsack
+     - supply
+     - supply and ground of tl_ackdrv's last stage
+   * - w[31:0], wbias
+     - in
+     - bit routes and bias line
+   * - data_out[31:0]
+     - out
+     - per-bit data
+   * - done
+     - out
+     - all 32 bits valid
+   * - rx_ack
+     - in
+     - island B has captured the word
+   * - wack
+     - out
+     - acknowledge route
+
+The bus bench, bench/bus32.spice, runs both macros with every bit on a 5 mm route, the acknowledge
+route and the bias line, with kit drivers (sg13g2_buf_2) and loads (sg13g2_inv_1) and the rails of
+the link bench (2 ohm shunted by 1 nH on each supply and ground). Every route shares a grounded
+shield with one neighbour at the residual coupling of tl_route_pair: the bias line with bit 0, bit
+31 with the acknowledge route, and the other bits in pairs. Its islands (tb/bus32_islands.sv) send
+eight words at the shortest turnaround, in which every bit takes each of the four changes 0-0, 0-1,
+1-0 and 1-1 and no two bits share a sequence. bench/bus32meas.py counts every word lost, wrong or
+extra, and gives the worst latency over all 32 bits, from presentation to the later of req_out and
+data_out, and the mean handshake cycle. The supply current is the mean over the run, per supply,
+with iref. The tl_dmir, tl_drest, tl_enc and tl_assist cells run from their extracted netlists and
+the other cells from their schematics.
+
+.. list-table:: 32-bit bus, assist high, eight words
+   :header-rows: 1
+
+   * - Corner and range
+     - Errors
+     - Worst latency
+     - Cycle
+     - vdd
+     - vrx
+     - vack
+     - Total
+     - CPU minutes
+   * - tt, fast
+     - 0
+     - 4.03 ns
+     - 19.76 ns
+     - 5.229 mA
+     - 5.096 mA
+     - 0.081 mA
+     - 10.406 mA
+     - 19.2
+   * - tt, slow
+     - not run
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - slow_hot, fast
+     - 0
+     - 6.41 ns
+     - 28.14 ns
+     - 4.976 mA
+     - 4.438 mA
+     - 0.059 mA
+     - 9.473 mA
+     - 17.0
+   * - slow_hot, slow
+     - 0
+     - 8.22 ns
+     - 41.26 ns
+     - 1.680 mA
+     - 1.621 mA
+     - 0.041 mA
+     - 3.343 mA
+     - 23.7
+
+Each run was made on its own with ``signoff sim bench/bus32.toml bus32 --corner CORNER --at fast=F
+--samples 0 -j 1`` at commit 1ed4d2a, the command of ``make bus32`` taken one corner and range at a
+time, and its CPU minutes are those of /usr/bin/time. The other corners are not run.
+
+req_in reaches 32 tl_enc and 32 tl_assist gates and is driven in the bench by one sg13g2_buf_2, so
+it crosses half the supply 1.6 ns (tt) and 2.3 ns (slow_hot, fast range) after the word's
+presentation, against the 0.3 ns of t_su, and every latency above carries that delay. A request
+tree in tl_tx32, or a driver sized for the net, is not built yet.
+
+The receiver's thresholds were read with the method of the trip bench on tl_rx32 with its whole bias
+chain (bench/bus32trip.spice): tl_bias, the 5 mm bias line, and a DC sweep of bits 0 and 31 while
+the other 30 wires sit at I. Bit 0 is fed from the 0.5I source of the first array and bit 31 from
+the 1.5I source of the second, and their trips agree within 0.01% of I.
+
+.. list-table:: thresholds of tl_rx32, no mismatch
+   :header-rows: 1
+
+   * - Corner and range
+     - Slice share of the line current
+     - 0.5I trip
+     - 1.5I trip
+   * - tt, fast
+     - 100.8%
+     - 48.3% of I
+     - 149.0% of I
+   * - tt, slow
+     - 102.3%
+     - 49.5% of I
+     - 152.6% of I
+   * - slow_hot, fast
+     - 100.0%
+     - 45.9% of I
+     - 144.9% of I
+   * - slow_hot, slow
+     - 101.6%
+     - 49.9% of I
+     - 149.5% of I
+
+These come from ``signoff sim bench/bus32.toml bus32trip --corner tt --at fast=1,0 --samples 0``
+and the same at slow_hot. Both stay inside the 40 to 60% and 135 to 165% of I of
+threshold_low_window and threshold_high_window. The fan-out arrays' sources are not cascoded, so a
+slice takes up to 2.3% more than the line current in the slow range, where its tl_rxbias diode
+sits lowest, and the 1.5I trip moves up by as much. The trip sigma of the bus, the slow_cold and
+fast_cold corners, the split supplies and a range change on the bus are not run.
+
 Plots
 -----
 

@@ -217,3 +217,29 @@ Node B above the planned 20 fF
    needed gives node B about 14 fF of its own, so the drawn node reads 28 to 30 fF over the
    corners, under the schematic's 32 to 35 fF with its wiring estimate that every latency run before
    the layout assumed. tl_drest's own rows hold node A at 20 fF and node B at 32 fF.
+
+32-bit receiver thresholds at an eighth of their place
+   The bus has one bias line of 0.5I. With a tl_rxbias in every slice on that line, its eight
+   diodes shared the current, so each slice's legs gave 2.56 uA into a reference diode against
+   20 uA, the 1.5I threshold tripped at 18% of I, and every slice's detector held its decoders idle
+   (trip bench with seven more tl_rxbias on the line, tt, fast range). With one tl_rxbias for the
+   bus, each of its four legs fed eight reference diodes, and the thresholds tripped at 8.2% and
+   15.2% of I. tl_rx32 now terminates the line in one tl_rxbias and hands its current to each
+   slice's own tl_rxbias through the PMOS sources of two tl_dmir arrays (0.5I to one slice and 1.5I
+   to three), which gives every slice 100.8% of the line current in the fast range and 102.3% in
+   the slow range at tt.
+
+32-bit receiver unpowered in ngspice
+   The first tl_rx32 had 104 pins, with req_out[31:0] among them. ngspice protects only the first
+   100 pins of a subcircuit from parameter substitution, so the pin vrx, the 101st, was replaced by
+   the deck's parameter vrx, and every device on it lost its supply (vrx drew no current at the
+   operating point). The same cut happens in a small deck with 101 pins and not with 100. req_out
+   now stays inside tl_rx32, which has 72 pins.
+
+32-bit request edge from one kit buffer
+   The bus bench drives req_in, like each data bit, from one sg13g2_buf_2. On the bus that net
+   reaches 32 tl_enc and 32 tl_assist gates, so req_in crossed half the supply 1.6 ns after the
+   word's presentation at tt and 2.3 ns at slow_hot in the fast range, against the 0.3 ns of t_su,
+   and the worst latency over the bus (4.03 ns and 6.41 ns) carries that delay. Every word still
+   passed. A request tree inside tl_tx32, or a driver sized for the net, is needed and is not
+   built yet.

@@ -251,7 +251,9 @@ cells into build/layout/, which is never committed, and `make png` redraws their
 
 Other targets: `make bit`, `make trip` and `make assist` run those benches at tt, `make logic` runs
 the logic bench and the reset test, `make flow` the OpenROAD flow of both controllers, and `make
-shares` the device-group shares of the trip sigma (about 13 CPU minutes, outside CI). After `make
+shares` the device-group shares of the trip sigma (about 13 CPU minutes, outside CI). `make bus32`
+runs the 32-bit bus and its trip bench at tt and slow_hot in both ranges (about 95 CPU minutes,
+outside CI). After `make
 signoff`, `make params` copies each corner's model parameters into model/params/, and `make plots`
 draws the datasheet's plots from the run folders (it needs matplotlib).
 
@@ -260,7 +262,7 @@ draws the datasheet's plots from the run folders (it needs matplotlib).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a cell |
-| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
+| bench/ | ngspice decks (link, bit, trip, assist, rangeswitch, coupling, power, enc, ctree, and the drawn cells' own dmir, drest_nodes, enc_legs and assist_cell), the 32-bit bus and its trip bench with their configuration bus32.toml, the route model and its capacitance script, the measurements, the word sequence, and the trip sigma shares (tripshare.py with its configuration tripshare.toml) |
 | tb/ | the islands of the link, bit, rangeswitch and decoder benches in SystemVerilog, run by d_cosim, and the model and logic benches |
 | model/ | the real-number model, its parameter files per corner, and the characterisation command with its decoder deck |
 | rtl/ | the island controllers and their synchroniser |
