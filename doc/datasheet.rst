@@ -1041,14 +1041,14 @@ the other cells from their schematics.
      - 10.406 mA
      - 19.2
    * - tt, slow
-     - not run
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 0
+     - 5.60 ns
+     - 32.36 ns
+     - 1.810 mA
+     - 2.114 mA
+     - 0.051 mA
+     - 3.974 mA
+     - 20.0
    * - slow_hot, fast
      - 0
      - 6.41 ns

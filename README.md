@@ -152,11 +152,26 @@ threshold (3.16% of I against 2.5%) is missed and gates nothing.
 | range switch, wire to threshold ratio | 0.85 to 1.02 (to fast) | 0.96 to 1.15 (to slow) | slow_hot | signoff run, rangeswitch |
 | the same | 0.76 to 0.98 | 0.97 to 1.28 | slow_cold | signoff run, rangeswitch |
 | idle bit's input node swing, wack toggling | 2.8 to 3.9 mV | 4.1 to 5.3 mV | every corner | signoff run, coupling |
+| 32-bit bus, words lost, wrong or extra of eight, tt and slow_hot | 0 and 0 | 0 and 0 | tt, slow_hot | by hand, bus32 (outside CI) |
+| 32-bit bus, worst latency and cycle | 4.03, 19.76 ns (tt), 6.41, 28.14 ns (slow_hot) | 5.60, 32.36 ns (tt), 8.22, 41.26 ns (slow_hot) | tt, slow_hot | by hand, bus32 (outside CI) |
+| 32-bit bus supply current, vdd, vrx, vack and total | 5.23, 5.10, 0.081, 10.41 mA (tt) | 1.81, 2.11, 0.051, 3.97 mA (tt) | tt | by hand, bus32 (outside CI) |
 
 The brackets are 95% bounds of each sigma from the chi-square distribution of its sample count. The
 largest shares of the 1.5I trip sigma are the input diode against copy B (1.90% and 1.98% of I),
 the source cascode replica (0.68%) and the copy cascode replica (0.63%). doc/design_review.rst
 gives the table, which `make shares` makes from bench/tripshare.py.
+
+The 32-bit bus (tl_tx32 and tl_rx32, eight slices, 34 wires against dual-rail's 65) has one tl_bias,
+and its receiver terminates the bias line in one tl_rxbias whose legs feed two tl_dmir arrays with
+grounded inputs. Their 0.5I and 1.5I sources hand the line current to each slice's own tl_rxbias, so
+every slice keeps its thresholds (45.9 to 49.9% and 144.9 to 152.6% of I at tt and slow_hot in both
+ranges, bench/bus32trip.spice). bench/bus32.spice sends eight words over 32 routes of 5 mm with the
+link bench's drivers, loads and rails. `make bus32` runs it with the trip bench at tt and slow_hot
+in both ranges, outside `make test` and .ci/run. The rows above are single runs of commit 1ed4d2a,
+one corner and range at a time, which took 19.2, 20.0, 17.0, 23.7 CPU minutes (tt fast, tt slow,
+slow_hot fast, slow_hot slow). Every word passed. The request net of the bus is driven by one
+sg13g2_buf_2 and reaches 64 cells, so req_in crosses half the supply 1.6 to 2.3 ns after the word's
+presentation, and the bus latency carries that delay (doc/failures.rst).
 
 The zero after a one is still the worst pair at every corner, but the assist's sink pulse removes
 most of the route charge that the input diode had to drain, so the fast range drops from 8.6 ns to
