@@ -167,7 +167,7 @@ grounded inputs. Their 0.5I and 1.5I sources hand the line current to each slice
 every slice keeps its thresholds (45.9 to 49.9% and 144.9 to 152.6% of I at tt and slow_hot in both
 ranges, bench/bus32trip.spice). bench/bus32.spice sends eight words over 32 routes of 5 mm with the
 link bench's drivers, loads and rails. `make bus32` runs it with the trip bench at tt and slow_hot
-in both ranges, outside `make test` and .ci/run. The rows above are single runs of commit 1ed4d2a,
+in both ranges, outside `make test` and .ci/run. The bus rows of the table are single runs of 1ed4d2a,
 one corner and range at a time, which took 19.2, 20.0, 17.0, 23.7 CPU minutes (tt fast, tt slow,
 slow_hot fast, slow_hot slow). Every word passed. The request net of the bus is driven by one
 sg13g2_buf_2 and reaches 64 cells, so req_in crosses half the supply 1.6 to 2.3 ns after the word's
