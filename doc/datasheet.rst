@@ -1075,7 +1075,9 @@ time, and its CPU minutes are those of /usr/bin/time. The other corners are not 
 req_in reaches 32 tl_enc and 32 tl_assist gates and is driven in the bench by one sg13g2_buf_2, so
 it crosses half the supply 1.6 ns (tt) and 2.3 ns (slow_hot, fast range) after the word's
 presentation, against the 0.3 ns of t_su, and every latency above carries that delay. A request
-tree in tl_tx32, or a driver sized for the net, is not built yet.
+tree in tl_tx32, or a driver sized for the net, is not built yet. In one trial
+run by hand on a copy of the bench with req_in driven by sg13g2_buf_16 (slow_hot, fast range), every
+word passed with a worst latency of 4.26 ns and a cycle of 23.52 ns, in 15.9 CPU minutes.
 
 The receiver's thresholds were read with the method of the trip bench on tl_rx32 with its whole bias
 chain (bench/bus32trip.spice): tl_bias, the 5 mm bias line, and a DC sweep of bits 0 and 31 while

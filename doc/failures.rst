@@ -241,5 +241,6 @@ Node B above the planned 20 fF
    reaches 32 tl_enc and 32 tl_assist gates, so req_in crossed half the supply 1.6 ns after the
    word's presentation at tt and 2.3 ns at slow_hot in the fast range, against the 0.3 ns of t_su,
    and the worst latency over the bus (4.03 ns and 6.41 ns) carries that delay. Every word still
-   passed. A request tree inside tl_tx32, or a driver sized for the net, is needed and is not
-   built yet.
+   passed. With sg13g2_buf_16 on req_in, in a copy of the bench run once by hand at slow_hot in
+   the fast range, the worst latency fell to 4.26 ns. A request tree inside tl_tx32, or a driver
+   sized for the net in the bench and the datasheet, is needed and is not built yet.
