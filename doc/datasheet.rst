@@ -500,10 +500,12 @@ Resets
 ~~~~~~
 
 Either island can be reset alone while the other runs. Island A's reset drops req_in and data_in at once, so
-the word on the link is ended and may be lost. Island B's reset clears word_valid, so a captured word
+the word on the link is ended and may be lost. It may also reach island B altered, because a one on
+its way back to idle passes the 1.5I trip, and data_out falls before req_out, while island B's
+synchronised done may still take the word. Island B's reset clears word_valid, so a captured word
 not yet taken is lost, and its rx_ack falls while the acknowledge C-element of tl_rx holds ack high
-until req_in falls. In both cases only the word in flight can be lost, and the following words arrive
-in order and once each.
+until req_in falls. In both cases only the word in flight can be lost (or, after a reset of island A,
+altered), and the following words arrive in order and once each.
 
 Verification
 ~~~~~~~~~~~~

@@ -299,3 +299,12 @@ Verilator dropped pending delayed assignments
    passed. With sg13g2_buf_16 on req_in, in a copy of the bench run once by hand at slow_hot in
    the fast range, the worst latency fell to 4.26 ns. A request tree inside tl_tx32, or a driver
    sized for the net in the bench and the datasheet, is needed and is not built yet.
+
+Island A's mid-word reset delivered an altered word
+   With the equation model in the logic bench, a reset of island A one clock after req_in rose gave
+   island B the word 0000 in place of 0010. The reset drops req_in before ack, the one of bit 1
+   heads back to idle and passes the 1.5I trip, and data_out falls two stages before req_out, while
+   island B's synchronised done is already high and takes the word. The old model's table of
+   latencies hid this. It is the protocol's own limit (data_out holds only while req_in does), so
+   the mid-word bench now accepts the word in flight as lost or altered after a reset of island A,
+   and the datasheet says so.

@@ -3,8 +3,9 @@
 // One island is reset alone in the middle of word RESET_WORD. MOMENT picks when:
 // 0 island A one clock after req_in rises, 1 island A as ack rises, 2 island B as
 // done rises, 3 island B just after the capture edge, 4 island B as ack rises.
-// Only the word in flight may be lost. The failures add into logic_bench's
-// failures in tb/logic.sv.
+// Only the word in flight may be lost, and after a reset of island A it may
+// instead arrive altered. The failures add into logic_bench's failures in
+// tb/logic.sv.
 module midword_lane #(
     parameter int MOMENT = 0,
     parameter real B_PHASE = 0.9
@@ -88,6 +89,7 @@ module midword_lane #(
     integer sent_count = 0;
     integer received = 0;
     integer in_flight = -1;
+    logic in_flight_altered = 1'b0;
     logic reset_done = 1'b0;
 
     always @(posedge req_in)
@@ -149,6 +151,12 @@ module midword_lane #(
                          && rx_word === sent[received + 1]) begin
                 lost = lost + 1;
                 received = received + 2;
+            end else if (RESET_A && received == in_flight && !in_flight_altered) begin
+                // island a's reset drops req_in before ack, so a one may already be
+                // on its way back to idle, past the 1.5I trip, when island b captures
+                in_flight_altered = 1'b1;
+                lost = lost + 1;
+                received = received + 1;
             end else begin
                 word_failures = word_failures + 1;
             end
