@@ -41,9 +41,13 @@ build/model_bit.vvp: tb/model_bit.sv tb/bit_islands.sv $(wildcard tb/*.svh) $(MO
 	@mkdir -p build
 	iverilog -g2012 -I tb -I model -s model_bit -o $@ tb/model_bit.sv tb/bit_islands.sv $(MODEL)
 
+# The benches run for well under a second, so the C++ is built unoptimised: -Os took the bus
+# about 13 CPU minutes to compile, -O0 about 3.
+VERILATOR_O0 := -CFLAGS -O0 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+
 build/verilator/model_words: tb/model_words.sv $(MODEL_DEPENDS)
 	@mkdir -p build/verilator
-	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_words \
+	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_words $(VERILATOR_O0) \
 		--Mdir build/verilator/model_words.obj -o ../model_words tb/model_words.sv $(MODEL)
 
 build/model_bus32.vvp: tb/model_bus32.sv $(MODEL32) $(MODEL_DEPENDS)
@@ -52,7 +56,7 @@ build/model_bus32.vvp: tb/model_bus32.sv $(MODEL32) $(MODEL_DEPENDS)
 
 build/verilator/model_bus32: tb/model_bus32.sv $(MODEL32) $(MODEL_DEPENDS)
 	@mkdir -p build/verilator
-	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_bus32 \
+	verilator --binary --timing -j 2 -Wall -Imodel --top-module model_bus32 $(VERILATOR_O0) \
 		--Mdir build/verilator/model_bus32.obj -o ../model_bus32 tb/model_bus32.sv $(MODEL32) $(MODEL)
 
 # controllers around the model at typical, and their reset test
