@@ -1,7 +1,7 @@
 trilink datasheet
 =================
 
-.. |run| replace:: the clean-clone CI run of commit RUNCOMMIT
+.. |run| replace:: the clean-clone CI run of commit 98b08b4
 
 trilink carries a four-bit word between two clock islands of an IHP SG13G2 chip over one of two
 metal3 route lengths. Each bit crosses its route as a three-level current, and one voltage-mode
@@ -1460,14 +1460,18 @@ The drawn tl_dmir array of one decoder, 106.4 um x 20.5 um.
 Not run and pending
 -------------------
 
-Every locked row is met in the clean-clone CI run of commit 2cd9538, which ends SIGNOFF OPEN for trilink only because two
-planted faults are open, and SIGNOFF PASS for tl_dmir, tl_drest, tl_enc and tl_assist. Every link,
-bit, trip, rangeswitch, coupling and power run there used the extracted tl_dmir, tl_drest, tl_enc and
-tl_assist. latency_fast is 4.19 ns and latency_slow 6.06 ns at slow_hot, latency_fast_plain 8.63 ns,
-and the supply 1.489 mA and 0.619 mA at tt. signoff/pending lists the two schematic faults of tl_enc
-and tl_assist, which no longer reach the drawn cells, the 32-bit bus, the crossings (last run before
-these cells were drawn) and the rest of this datasheet's integration section (R32). The other
-figures of this sheet are from the run of commit 9982d70 unless they name another run.
+The tables of this sheet marked as |run| come from the signoff run inside that CI run, made by
+doc/figures.py from its run folders, with tl_dmir, tl_drest, tl_enc and tl_assist extracted in every
+link, bit, trip, rangeswitch, coupling and power run. Every locked row is met there except
+model_latency at fast_cold (17.25% against 15%, the model's slow range with the assist, a one after a
+one), so trilink ends SIGNOFF OPEN. That run stopped at a planted logic fault whose patch no longer
+applied to tl_rx_ctrl, so the drawn cells' own configurations did not run in it, and their areas and
+node capacitances are those of the clean-clone CI run of commit 2cd9538, whose cells are unchanged.
+The patch was remade and the fault caught by hand (74 failures of the logic bench).
+
+signoff/pending lists model_latency at fast_cold, the transistor bus's latency with its
+single-buffer request net, and the synchronisers' MTBF at the slow corners. The controller, MTBF,
+model and bus figures name their own runs.
 
 The threshold sigma was also run by hand on the trip bench (slow range, extracted array), with 95%
 bounds from the chi-square distribution:
@@ -1511,8 +1515,8 @@ the row bit_latency_fast_hot holds it to 6 ns in every signoff run; the slow-ran
 The fast-hot trip case is held by the rows threshold_low_window_fast_hot and
 threshold_high_window_fast_hot.
 
-Not run: the link at a second, slower turnaround, so the model's use of the shortest-turnaround
-latency for slow islands rests on the design review's estimate. The slow range with the assist low
+Not run: the link at a second, slower turnaround (the model was compared with the one-bit bench at
+a 5 ns island turnaround by hand, see Model). The slow range with the assist low
 is not run on the link bench. No noise figure is given, because ngspice's devices are silent in
 transient and no .noise run was made. The controllers were not simulated at gate level after the
 flow.

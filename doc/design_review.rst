@@ -250,13 +250,18 @@ schematic, and unless a row names another run they come from the signoff run of 
      - blocks use in a chip
      - A model from the route's RC per millimetre, the input node's discharge, the assist's charge and
        the gate delays, characterised from block runs without the reference circuit.
-     - model bench at every corner. Open, not built.
+     - model bench at every corner, in the clean-clone CI run of commit 98b08b4: model_latency 8.82
+       to 12.03% at tt, slow_cold and slow_hot, and 17.25% at fast_cold (slow range, assist, a one
+       after a one), which is open in signoff/pending. By hand at tt: 13.2% at 3 mm, 19.9% at 8 mm
+       and 9.8% at a 5 ns island turnaround. Open at fast_cold and on long routes.
    * - R27
      - The model decodes a clean one with vdd at 0 V, takes both range pins high as fast, and has no
        band around a threshold.
      - blocks use in a chip
      - X for every state that the transistors do not define.
-     - model bench with planted model faults. Open, not built.
+     - model bench under Icarus Verilog and Verilator with the illegal states, known-answer
+       latencies and a 32-bit bus: 0 failures at every corner (clean-clone CI run of commit
+       98b08b4). model_latency_double.patch and enc_one_leg_units.patch were caught there. Done.
    * - R28
      - The logic bench checks neither t_su nor the four-phase order on island A's pins.
      - loses margin
@@ -305,8 +310,10 @@ schematic, and unless a row names another run they come from the signoff run of 
        some figures from older runs.
      - loses margin (integration)
      - An integration section, and every figure from one run at the documented commit.
-     - read at review. In part: the start-up order, supply ramp, rails and floorplan are in the
-       datasheet. Open.
+     - read at review. The datasheet has operating conditions, absolute maximum ratings, an
+       integration section, the start-up sequence, the bench drivers and loads, a timing diagram
+       and the supply current per supply, mode and corner, and its tables come from one run
+       through doc/figures.py. Done, to be read at the next review.
 
 Threshold sigma shares
 ----------------------

@@ -95,77 +95,75 @@ doc/datasheet.rst describes the pins, timing, controllers and model, with the sp
 
 ## Results
 
-"signoff run" is the signoff run inside the clean-clone .ci/run of commit 9982d70 on 8 cores, except the rows marked 2cd9538, which come from the clean-clone CI run of commit 2cd9538 with tl_drest, tl_enc and tl_assist drawn and extracted as well. Every
-link, bit, trip, rangeswitch and coupling run uses the extracted tl_dmir array, and every other cell
-(tl_assist among them) is simulated from its schematic, so signoff reports the rows as met or missed
-on the schematic. "by hand" is a single bench run with `signoff sim`, outside CI, on the same
-circuits.
+Every figure here comes from the clean-clone CI run of commit 98b08b4 (`.ci/run` with an empty HOME on
+8 cores) unless it names another run. In every link, bit, trip, rangeswitch, coupling and power run
+tl_dmir, tl_drest, tl_enc and tl_assist are extracted, and tl_bias, tl_rxbias, tl_ackrx, tl_ackdrv,
+tl_c2 and the kit cells come from their schematics, which is why signoff words each row as met "on
+the schematic". The table is doc/figures/spec.md, the worst figure of each row at each corner, which
+`make figures` writes with doc/figures.py from the run folders (a crossing row, whose name ends in
+fast_hot, runs fast transistors at 105 C and shows under fast_cold). The datasheet's tables come from
+the same run.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| words_typical | 0 words | 0 in both ranges | tt | signoff run |
-| words | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast | 6 ns | 4.19 ns, all four cells extracted | slow_hot | signoff run, 2cd9538 |
-| latency_slow | 20 ns | 6.06 ns, all four cells extracted | slow_hot | signoff run, 2cd9538 |
-| supply_fast | 2.4 mA | 1.489 mA | tt | signoff run, 2cd9538 |
-| supply_slow | 0.8 mA | 0.619 mA | tt | signoff run, 2cd9538 |
-| threshold_low_sigma | 4% of I | 2.04% of I (100 samples, slow range) | tt | signoff run |
-| threshold_high_sigma | 4% of I | 3.16% of I (100 samples, slow range) | tt | signoff run |
-| threshold stretch rows | 2.5% of I | 2.04% met, 3.16% unmet | tt | signoff run |
-| supplies_tx_low | 0 words | 0 in both ranges | every corner | signoff run |
-| supplies_tx_high | 0 words | 0 in both ranges | every corner | signoff run |
-| latency_fast_plain (own row, assist low) | 9 ns | 8.63 ns, all four cells extracted | slow_hot | signoff run, 2cd9538 |
-| start_done_edges (own row, power bench) | 0 edges | 0, island A off and both supply orders | every corner | signoff run, 2cd9538 |
-| tl_drest: node_a_cap, node_b_cap | 20 fF, 32 fF | 12.6 fF, 30.4 fF | slow_hot, extracted | signoff run, 2cd9538 |
-| tl_enc: enc_leg_ratio | 2% | under 0.2% | every corner, extracted | signoff run, 2cd9538 |
-| tl_assist: assist_pulse_charge | 100 to 260 fC | within the window | every corner, extracted | signoff run, 2cd9538 |
-| link_glitches (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
-| bit_symbols (own row) | 0 symbols | 0 in both ranges | every corner | signoff run |
-| bit_latency_fast_hot (own row) | 6 ns | 5.23 ns | ff, 105 C, 1.32 V, slow route | signoff run, bit |
-| rangeswitch_words (own row) | 0 symbols | 0 | every corner | signoff run |
-| bus_coupling (own row) | 0 edges | 0 in both ranges | every corner | signoff run |
-| threshold_low_window (own row) | 40 to 60% of I | 44.9 to 49.1% | every corner, both ranges | signoff run |
-| threshold_high_window (own row) | 135 to 165% of I | 145.0 to 150.1% | every corner, both ranges | signoff run |
-| threshold_low_window_fast_hot (own row) | 40 to 60% of I | 45.1% slow, 46.4% fast | ff, 105 C, 1.08 V | signoff run |
-| threshold_high_window_fast_hot (own row) | 135 to 165% of I | 151.9% slow, 148.5% fast | ff, 105 C, 1.08 V | signoff run |
-| assist_sink_charge (own row) | 100 to 260 fC | 137 to 211 fC | every corner, both ranges | signoff run, assist |
-| assist_source_charge (own row) | 85 to 210 fC | 116 to 148 fC | every corner, both ranges | signoff run, assist |
-| tl_dmir: dmir_copy_error | 5% | 1.85% | slow_hot, extracted | signoff run, signoff/tl_dmir.toml |
-| logic_bench | 0 checks | 0, protocol checker and mid-word resets included | model at tt | signoff sim, logic |
-| logic_reset | 0 outputs | 0 | RTL in Icarus Verilog | signoff sim, logic |
-| flow_violations | 0 | 0 (routing and antenna) | slow with worst-case RC, fast with best-case RC | signoff sim, flow |
-| flow_electrical_violations (own row) | 0 | 0 (slew, capacitance, fanout) | slow with worst-case RC, fast with best-case RC | signoff sim, flow |
-| flow_setup_slack | 0 ns | 0.185 ns | slow with worst-case RC, fast with best-case RC, 5% derate | signoff sim, flow |
-| flow_hold_slack | 0 ns | 0.074 ns | slow with worst-case RC, fast with best-case RC, 5% derate | signoff sim, flow |
-| model_latency | 15% | 8.82 to 12.03%, and 17.25% at fast_cold (unmet, pending), worst over both ranges and both modes | every corner | by hand, model (signoff sim at each corner) |
-| model_bench | 0 checks | 0 under Icarus Verilog and Verilator, words and 32-bit bus | every corner | by hand, model (signoff sim at each corner) |
 
-Every row of the specification is met. signoff/pending lists two planted schematic faults of the drawn tl_enc and tl_assist, which no longer reach any simulation, the 32-bit bus, the crossings and the datasheet's integration section. The clean-clone .ci/run of commit 2cd9538 took 1568 s and 144 CPU minutes on 8 cores, ending SIGNOFF OPEN for trilink (the two faults) and SIGNOFF PASS for the four drawn cells. The stretch row for the 1.5I
-threshold (3.16% of I against 2.5%) is missed and gates nothing.
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| words_typical | at most 0 words | 0 |  |  |  |
+| words | at most 0 words | 0 | 0 | 0 | 0 |
+| latency_fast | at most 6 ns | 2.62 | 3.32 | 4.19 | 1.97 |
+| latency_slow | at most 20 ns | 4.23 | 4.94 | 6.06 | 3.45 |
+| supply_fast | at most 2.4 mA | 1.489 |  |  |  |
+| supply_slow | at most 0.8 mA | 0.619 |  |  |  |
+| threshold_low_sigma | at most 4 % of I | 1.6 |  |  |  |
+| threshold_high_sigma | at most 4 % of I | 3.3 |  |  |  |
+| threshold_low_sigma_stretch | at most 2.5 % of I | 1.6 |  |  |  |
+| threshold_high_sigma_stretch | at most 2.5 % of I | 3.3 |  |  |  |
+| supplies_tx_low | at most 0 words | 0 | 0 | 0 | 0 |
+| supplies_tx_high | at most 0 words | 0 | 0 | 0 | 0 |
+| model_latency | at most 15 % | 12.03 | 11.04 | 8.82 | 17.25 |
+| model_bench | at most 0 checks | 0 | 0 | 0 | 0 |
+| logic_bench | at most 0 checks | 0 |  |  |  |
+| logic_reset | at most 0 outputs | 0 |  |  |  |
+| flow_violations | at most 0 violations | 0 |  |  |  |
+| flow_setup_slack | at least 0 ns | 0.18 |  |  |  |
+| flow_hold_slack | at least 0 ns | 0.07 |  |  |  |
+| link_glitches | at most 0 edges | 0 | 0 | 0 | 0 |
+| latency_fast_plain | at most 9 ns | 5.71 | 7.09 | 8.63 | 4.51 |
+| bit_symbols | at most 0 symbols | 0 | 0 | 0 | 0 |
+| rangeswitch_words | at most 0 symbols | 0 | 0 | 0 | 0 |
+| bus_coupling | at most 0 edges | 0 | 0 | 0 | 0 |
+| threshold_low_window | 40 to 60 % of I | 48.0 to 48.4 | 44.9 to 48.2 | 45.9 to 49.1 | 46.8 to 47.1 |
+| threshold_high_window | 135 to 165 % of I | 147.9 to 149.1 | 145.0 to 145.1 | 145.0 to 147.1 | 149.8 to 150.1 |
+| threshold_low_window_fast_hot | 40 to 60 % of I |  |  |  | 45.0 to 46.3 |
+| threshold_high_window_fast_hot | 135 to 165 % of I |  |  |  | 148.5 to 151.9 |
+| bit_latency_fast_hot | at most 6 ns |  |  |  | 5.21 |
+| start_done_edges | at most 0 edges | 0 | 0 | 0 | 0 |
+| assist_sink_charge | 100 to 260 fC | 131 to 160 | 175 to 209 | 131 to 161 | 122 to 147 |
+| assist_source_charge | 85 to 210 fC | 114 to 126 | 139 to 150 | 113 to 122 | 111 to 122 |
+| flow_electrical_violations | at most 0 violations | 0 |  |  |  |
+
+
+Every row is met except model_latency at fast_cold (17.25% against 15%, the slow range with the
+assist, a one after a one), which signoff/pending lists, so trilink ends SIGNOFF OPEN. The stretch
+row for the 1.5I threshold (3.34% of I against 2.5%) is missed and gates nothing. That CI run ended
+in SIGNOFF FAIL only because the patch of the planted fault rx_ack_follows_done no longer applied
+to tl_rx_ctrl; the patch was remade and caught by hand (74 failures), and the drawn cells'
+configurations, which run after trilink, did not run in it. It took 2574 s and 204 CPU minutes, of
+which the model's Verilator builds at -Os took about 16 and the two model faults at four corners
+about 28, and the commit that lands builds Verilator at -O0 and stops a model that fails its own
+benches before its block runs.
+
+The model was also compared by hand at tt with the assist on routes of 3 mm and 8 mm, which no
+characterisation run uses, and on 5 mm with each island reacting in 5 ns instead of 0.05 ns
+(doc/datasheet.rst, Model): the largest error is 7.6% (fast range) and 13.2% (slow range) at 3 mm,
+19.9% and 16.5% at 8 mm, and 9.8% and 9.5% at the slower turnaround. The model stays slow on 8 mm,
+because one slope factor and one input capacitance serve both sides of idle.
 
 | Figure | Fast range | Slow range | Corner | Run |
 |---|---|---|---|---|
-| link handshake cycle | 14.3 ns | 27.6 ns | tt | signoff run |
-| link latency, vdd 1.08 V and vrx 1.32 V | 4.05 ns | 6.03 ns | slow_hot | signoff run |
-| link latency, vdd 1.32 V and vrx 1.08 V | 4.14 ns | 6.03 ns | slow_hot | signoff run |
-| link supply current, assist low | 1.325 mA | | tt | signoff run |
-| one-bit latency with the assist, zero after zero, one after zero, zero after one, one after one | 3.70, 3.74, 4.06, 3.33 ns | 5.36, 5.25, 6.09, 4.38 ns | slow_hot | signoff run, bit |
-| the same, assist low | 7.73, 6.61, 8.59, 5.80 ns | 12.17, 12.72, 15.61, 9.70 ns | slow_hot | by hand, bit |
-| one-bit wire excursion past the one and the zero level, with the assist | 28.7%, 28.1% of I | 99.8%, 43.9% of I | slow_hot | signoff run, bit |
-| the same | 135.8%, 90.4% of I | 232.4%, 125.3% of I | fast_cold | signoff run, bit |
-| one-bit cycle, assist on and low | 19.0, 22.0 ns | 31.5, 33.0 ns | slow_hot | signoff run and by hand, bit |
-| one-bit worst latency on a 1 mm route, with the assist | 2.33 ns (excursions 244%, 202%) | 3.85 ns (475%, 221%) | slow_hot | by hand, bit deck with a 1 mm route |
-| the same | 1.47 ns (528%, 307%) | 2.77 ns (1089%, 508%) | fast_cold | by hand |
-| assist pulse width, source and sink | 1.16 to 1.62, 1.24 to 1.75 ns | 3.56 to 5.03, 3.76 to 5.27 ns | every corner | signoff run, assist |
-| smallest comparator cascode margin at idle, Vds less the model's vdss | 27 mV (copy A, slow_cold) | 127 mV (copy A, slow_cold) | every corner | signoff run, trip |
-| the same with ff at 105 C and 1.08 V | 31 mV (source B) | 110 mV (source B) | fast_cold crossing | signoff run, trip |
 | trip sigma, low and high, 300 samples, seed 11 | | 2.03% [1.88, 2.20] and 3.09% [2.86, 3.36] of I | tt | by hand, trip |
 | trip sigma, low and high, 100 samples, seed 13 | | 2.55% [2.24, 2.97] and 3.28% [2.88, 3.81] of I | slow_cold | by hand, trip |
 | root sum of the device-group shares of the trip sigma | | 1.97% and 3.10% of I | tt | by hand, `make shares` |
 | synchroniser MTBF, two sg13g2_dfrbpq_1 at 500 MHz (tau 222 ps and 118 ps) | 2.7e-4 s and 0.12 s, far too short (signoff/pending) | | slow_cold and slow_hot | by hand, `make mtbf` |
-| range switch, wire to threshold ratio | 0.85 to 1.02 (to fast) | 0.96 to 1.15 (to slow) | slow_hot | signoff run, rangeswitch |
-| the same | 0.76 to 0.98 | 0.97 to 1.28 | slow_cold | signoff run, rangeswitch |
-| idle bit's input node swing, wack toggling | 2.8 to 3.9 mV | 4.1 to 5.3 mV | every corner | signoff run, coupling |
 | 32-bit bus, words lost, wrong or extra of eight, tt and slow_hot | 0 and 0 | 0 and 0 | tt, slow_hot | by hand, bus32 (outside CI) |
 | 32-bit bus, worst latency and cycle | 4.03, 19.76 ns (tt), 6.41, 28.14 ns (slow_hot) | 5.60, 32.36 ns (tt), 8.22, 41.26 ns (slow_hot) | tt, slow_hot | by hand, bus32 (outside CI) |
 | 32-bit bus supply current, vdd, vrx, vack and total | 5.23, 5.10, 0.081, 10.41 mA (tt) | 1.81, 2.11, 0.051, 3.97 mA (tt) | tt | by hand, bus32 (outside CI) |
@@ -234,9 +232,8 @@ These runs took about 19 CPU minutes in all, outside CI.
 
 A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
 allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 6.9 CPU minutes at
-slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run on a clean clone of
-commit 9982d70 with an empty HOME took 947 s and 97 CPU minutes on 8 cores, with both configurations
-at SIGNOFF PASS. .ci/run prints its own wall time.
+slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run prints its own wall time, and
+its CPU time is given with each clean-clone run above.
 
 Nine planted faults run in every `signoff run`, each a patch applied to a copy of the project.
 The two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
