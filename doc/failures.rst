@@ -308,3 +308,12 @@ Island A's mid-word reset delivered an altered word
    latencies hid this. It is the protocol's own limit (data_out holds only while req_in does), so
    the mid-word bench now accepts the word in flight as lost or altered after a reset of island A,
    and the datasheet says so.
+
+CI passed its CPU budget
+   The equation model's bench (about 7 CPU minutes a corner), its Verilator builds at -Os (16 CPU
+   minutes, mostly the 32-bit bus) and the two model faults at four corners took the clean-clone CI
+   run to 204 CPU minutes. The Verilator benches are now built at -O0, which compiles in about 3 CPU
+   minutes and runs each bench in under a second. Stopping a model that failed its own benches with
+   the committed parameters, before its block runs, saved the model fault's runs, but the command
+   then never read $SIGNOFF_NETLIST and signoff rightly refused the fault, so it was taken out. The
+   budget is still passed and stays open.

@@ -517,18 +517,6 @@ def model_benches(parameters):
 
 
 def characterise(run_dir, corner):
-    # The benches check the model against its own equations, so they pass with any consistent
-    # parameter file. A model that fails them with the committed file of this corner is stopped
-    # here, before the block runs that would only feed it.
-    committed = ROOT / "model" / "params" / f"{corner}.txt"
-    if not committed.exists():
-        raise SimulationError(f"model/params/{corner}.txt is missing")
-    failures = model_benches(committed)
-    if failures:
-        print(f"characterise: the model failed {failures:g} checks of its own benches with model/params/{corner}.txt, "
-              "so no block run was made", file=sys.stderr)
-        return {"failures": failures}
-
     parameters = block_runs(run_dir, corner)
     failures = model_benches(parameters)
 

@@ -149,8 +149,11 @@ in SIGNOFF FAIL only because the patch of the planted fault rx_ack_follows_done 
 to tl_rx_ctrl; the patch was remade and caught by hand (74 failures), and the drawn cells'
 configurations, which run after trilink, did not run in it. It took 2574 s and 204 CPU minutes, of
 which the model's Verilator builds at -Os took about 16 and the two model faults at four corners
-about 28, and the commit that lands builds Verilator at -O0 and stops a model that fails its own
-benches before its block runs.
+about 28, and the commit that lands builds Verilator at -O0 (about 3 CPU minutes for both). A clean-clone
+run of 598d92d, which also stopped a model that failed its own benches before its block runs, took
+1871 s and 152 CPU minutes, but signoff then refused the model fault (the command had not read
+$SIGNOFF_NETLIST), so that early stop was taken out again; the model faults at four corners add
+back about 14 CPU minutes. The drawn cells' configurations did not run in either of these CI runs.
 
 The model was also compared by hand at tt with the assist on routes of 3 mm and 8 mm, which no
 characterisation run uses, and on 5 mm with each island reacting in 5 ns instead of 0.05 ns
