@@ -10,7 +10,7 @@ CONTROLLERS := rtl/tl_tx_ctrl.sv rtl/tl_rx_ctrl.sv rtl/tl_sync.sv
 DRAWN := tl_dmir tl_drest tl_enc tl_assist
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all build layout model png params figures plots link trip bit assist shares logic flow mtbf bus32 tests signoff test clean
+.PHONY: all build layout model modelbench png params figures plots link trip bit assist shares logic flow mtbf bus32 tests signoff test clean
 
 all: build
 
@@ -87,18 +87,23 @@ mtbf:
 	signoff sim bench/mtbf.toml mtbf --corner slow_cold --samples 0 -j 1 --out build/mtbf/slow_cold
 	signoff sim bench/mtbf.toml mtbf --corner slow_hot --samples 0 -j 1 --out build/mtbf/slow_hot
 
-# single benches at typical, while designing
+# the model's own benches with every corner's committed parameters, on the programs that make
+# build has made
+modelbench:
+	$(PYTHON) model/benches.py $(patsubst %,model/params/%.txt,$(CORNERS))
+
+# single benches at typical, each row at its own ranges and supplies
 link: build
-	signoff sim $(CONFIG) link --corner tt --at fast=1,0
+	signoff sim $(CONFIG) link --corner tt
 
 trip: build
-	signoff sim $(CONFIG) trip --corner tt --at fast=1,0
+	signoff sim $(CONFIG) trip --corner tt
 
 bit: build
-	signoff sim $(CONFIG) bit --corner tt --at fast=1,0
+	signoff sim $(CONFIG) bit --corner tt
 
 assist: build
-	signoff sim $(CONFIG) assist --corner tt --at fast=1,0
+	signoff sim $(CONFIG) assist --corner tt
 
 # device-group shares of the trip sigma, by hand, outside signoff run
 shares: build

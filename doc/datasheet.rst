@@ -697,10 +697,12 @@ played back from a table.
        after req_in or data_in
      - idle_ua, zero_ua, one_ua, encoder_delay_ns
    * - Assist
-     - with assist high, the rise of req_in adds a rectangle of -assist_sink_ua (zero) or
-       +assist_source_ua (one) for assist_sink_ns or assist_source_ns, ended early by req_in or
-       assist falling
-     - assist_sink_ua, assist_sink_ns, assist_source_ua, assist_source_ns
+     - with assist high, the rise of req_in adds -assist_sink_early_ua (zero) or
+       +assist_source_early_ua (one) for the first assist_sink_early_ns or assist_source_early_ns,
+       then -assist_sink_ua or +assist_source_ua up to assist_sink_ns or assist_source_ns, ended
+       early by req_in or assist falling
+     - assist_sink_ua, assist_sink_ns, assist_source_ua, assist_source_ns, and the same keys with
+       _early
    * - Route
      - R = route_ohm_per_mm L and C_r = route_ff_per_mm L. The wire current reaches the decoder
        0.38 R C_r later (the 50% delay of a distributed RC line), and C_r is added to the input node
@@ -769,8 +771,10 @@ reference circuit in its place:
    * - model/encstep.spice, tl_bias, tl_enc and tl_assist into a 0 V ammeter at 0.3 V, symbols with
        the assist low and high
      - encoder_delay_ns (mean of a zero, a one and their returns, from req_in at half the supply
-       to the current halfway), the pulses (width the time above I, current the charge over the
-       width)
+       to the current halfway), and each pulse from req_in plus encoder_delay_ns to its last sample
+       above I. The early step lasts until the current, past its opening peak, first comes within
+       a quarter of the plateau (the mean over 40 to 90% of the pulse). Each step's current is its
+       charge over its time, so the two carry the whole charge
    * - model/decstep.spice, tl_rxbias and tl_dec alone, the bias line fed 0.5I, the input driven
        by current steps with 100 ps edges through 10 Mohm and 20 fF
      - slope_factor from the DC transfer between the two trips, c_in_ff from the time to each
@@ -795,272 +799,27 @@ sends 16 32-bit words in each range through tl_tx32 and tl_rx32.
 The parameters of the four corners follow. The slow-range keys are those of 12 uA and the fast-range
 keys those of 40 uA.
 
-.. list-table:: model parameters per corner, model/params/ (``signoff sim signoff/trilink.toml model --corner CORNER --samples 0 -j 2``, by hand)
-   :header-rows: 1
+.. include:: figures/model_params.rst
 
-   * - Key
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - fast.idle_ua
-     - 40.32
-     - 40.01
-     - 40.16
-     - 40.78
-   * - fast.zero_ua
-     - 0.1682
-     - 0.1655
-     - 0.2263
-     - 0.1217
-   * - fast.one_ua
-     - 80.56
-     - 79.83
-     - 79.76
-     - 81.5
-   * - fast.bias_ua
-     - 20.05
-     - 19.91
-     - 19.94
-     - 20.14
-   * - fast.trip_low_ua
-     - 19.19
-     - 17.98
-     - 18.37
-     - 18.74
-   * - fast.trip_high_ua
-     - 59.15
-     - 58.05
-     - 57.99
-     - 59.91
-   * - fast.encoder_delay_ns
-     - 0.321
-     - 0.4677
-     - 0.49
-     - 0.1592
-   * - fast.assist_sink_ua
-     - 146.9
-     - 130.1
-     - 131
-     - 155.8
-   * - fast.assist_sink_ns
-     - 1.23
-     - 1.674
-     - 1.375
-     - 1.094
-   * - fast.assist_source_ua
-     - 108.9
-     - 96.95
-     - 100.1
-     - 120.3
-   * - fast.assist_source_ns
-     - 1.172
-     - 1.569
-     - 1.247
-     - 1.02
-   * - fast.c_in_ff
-     - 857
-     - 852
-     - 836.6
-     - 893.7
-   * - fast.slope_factor
-     - 1.838
-     - 1.876
-     - 1.817
-     - 1.863
-   * - fast.comparator_low_fall_fc
-     - 1.067
-     - 4.402
-     - 2.09
-     - 0.8371
-   * - fast.comparator_low_fall_ns
-     - 0.7439
-     - 0.6628
-     - 0.9399
-     - 0.6205
-   * - fast.comparator_low_rise_fc
-     - 0.104
-     - 2.692
-     - 0
-     - 0.5676
-   * - fast.comparator_low_rise_ns
-     - 2.651
-     - 2.45
-     - 3.202
-     - 2.305
-   * - fast.comparator_high_rise_fc
-     - 6.41
-     - 10.7
-     - 8.205
-     - 7.669
-   * - fast.comparator_high_rise_ns
-     - 0.5029
-     - 0.6801
-     - 0.6793
-     - 0.3998
-   * - fast.comparator_high_fall_fc
-     - 22.35
-     - 24.66
-     - 18.39
-     - 24.97
-   * - fast.comparator_high_fall_ns
-     - 1.228
-     - 1.714
-     - 1.425
-     - 1.081
-   * - slow.idle_ua
-     - 12.17
-     - 11.99
-     - 12.06
-     - 12.37
-   * - slow.zero_ua
-     - 0.1649
-     - 0.1622
-     - 0.2187
-     - 0.1201
-   * - slow.one_ua
-     - 24.33
-     - 23.96
-     - 24.11
-     - 24.73
-   * - slow.bias_ua
-     - 6.028
-     - 5.991
-     - 6.006
-     - 6.057
-   * - slow.trip_low_ua
-     - 5.807
-     - 5.779
-     - 5.893
-     - 5.656
-   * - slow.trip_high_ua
-     - 17.89
-     - 17.39
-     - 17.65
-     - 18.01
-   * - slow.encoder_delay_ns
-     - 0.2504
-     - 0.3675
-     - 0.3741
-     - 0.1829
-   * - slow.assist_sink_ua
-     - 46.13
-     - 39.99
-     - 42.09
-     - 50.89
-   * - slow.assist_sink_ns
-     - 3.415
-     - 4.715
-     - 3.65
-     - 3.02
-   * - slow.assist_source_ua
-     - 34.75
-     - 30.46
-     - 32.47
-     - 38.69
-   * - slow.assist_source_ns
-     - 3.303
-     - 4.607
-     - 3.512
-     - 2.894
-   * - slow.c_in_ff
-     - 648
-     - 637.1
-     - 640.8
-     - 670.8
-   * - slow.slope_factor
-     - 1.435
-     - 1.454
-     - 1.419
-     - 1.455
-   * - slow.comparator_low_fall_fc
-     - 0.5539
-     - 2.123
-     - 0.8146
-     - 0.748
-   * - slow.comparator_low_fall_ns
-     - 1.49
-     - 1.482
-     - 1.861
-     - 1.234
-   * - slow.comparator_low_rise_fc
-     - 1.546
-     - 3.361
-     - 0.3533
-     - 2.988
-   * - slow.comparator_low_rise_ns
-     - 4.698
-     - 4.599
-     - 5.864
-     - 4.085
-   * - slow.comparator_high_rise_fc
-     - 5.204
-     - 5.436
-     - 4.641
-     - 6.592
-   * - slow.comparator_high_rise_ns
-     - 0.8437
-     - 1.046
-     - 1.117
-     - 0.6932
-   * - slow.comparator_high_fall_fc
-     - 18.33
-     - 15.13
-     - 14.03
-     - 20.74
-   * - slow.comparator_high_fall_ns
-     - 2.808
-     - 4.636
-     - 2.952
-     - 2.645
-   * - temp_c
-     - 27
-     - -20
-     - 105
-     - -20
-   * - route_ohm_per_mm
-     - 229
-     - 250.6
-     - 381.9
-     - 143.5
-   * - route_ff_per_mm
-     - 262.7
-     - 302.1
-     - 302.1
-     - 223.3
-   * - done_rise_ns
-     - 0.2112
-     - 0.3272
-     - 0.3315
-     - 0.1461
-   * - done_fall_ns
-     - 0.2216
-     - 0.358
-     - 0.3441
-     - 0.1473
-   * - ack_rise_ns
-     - 1.078
-     - 1.65
-     - 1.912
-     - 0.6345
-   * - ack_fall_ns
-     - 1.033
-     - 1.61
-     - 1.834
-     - 0.6071
+The model is compared with the one-bit bench in both ranges and both modes at each corner, from the
+same runs. The error is the largest over the first symbol and the four pairs of successive symbols.
 
-The error is the largest over the first symbol and the four pairs of successive symbols of the
-one-bit bench in each range and mode, from the same runs. fast_cold misses the 15% of
-model_latency in the slow range with the assist, where a one after a one takes 2.79 ns in the
-model against 2.38 ns on transistors, and the row is listed in signoff/pending. One slope factor
-and one C_in serve both sides of idle, while the input node's n Ut runs from about 35 mV below 0.5I
-to 55 mV above I at tt in the fast range (decstep transfer), so the model is slow on a one that starts below idle.
-A model run took 6.3 to 6.9 CPU minutes, the most at slow_cold.
+.. include:: figures/model.rst
+
+Each assist pulse opens with an early step. The source legs' node floats up to vdd while their
+switch is off, so the switch dumps that charge onto the wire as it closes (a peak near 190 uA within
+0.4 ns of req_in at fast_cold in the slow range, about a third of the pulse's charge within 0.5 ns).
+A single rectangle of the mean current put too little charge on the wire early, and every one in
+the slow range with the assist came out 12 to 17% slow at fast_cold. The sink legs show a smaller
+spike. model/characterise.py therefore takes each pulse from encstep as an early step and a
+plateau, and tl_tx applies both.
+
+A model run took MODEL_CPU CPU minutes, the most at MODEL_SLOWEST.
 
 The model was also compared by hand, at tt with the assist high and the parameters of the tt run
 above, on routes of 3 mm and 8 mm, which no characterisation run uses, and at the 5 mm route with a
 slower turnaround, each island reacting in 5 ns instead of 0.05 ns. The transistor runs used copies
-of bench/bit.spice with the route's len set to the length and of tb/bit_handshake.svh with T_REACT
+of bench/bit.spice with the bit's own route (xrw) set to the length and of tb/bit_handshake.svh with T_REACT
 set to 5.0, run by model/characterise.py's simulate() with the tt run's header and netlist, and the
 model ran tb/model_bit.sv built with ``-P model_bit.ROUTE_MM=3.0`` (or 8.0) or with the slower
 handshake file. The latencies are of transistors and model, worst pair first.
@@ -1074,24 +833,25 @@ handshake file. The latencies are of transistors and model, worst pair first.
      - Slow range, worst pair
      - Slow range, largest error
    * - 3 mm route
-     - 2.03, 2.16 ns (zero after one)
-     - 7.6% (zero after zero)
-     - 3.45, 3.48 ns (zero after one)
-     - 13.2% (one after one)
+     - 2.03, 1.99 ns (zero after one)
+     - 2.9% (one after zero)
+     - 3.45, 3.31 ns (zero after one)
+     - 4.3% (zero after one)
    * - 8 mm route
-     - 3.61, 3.59 ns (one after zero)
-     - 19.9% (zero after zero, 3.03 against 3.63 ns)
-     - 5.50, 5.65 ns (zero after one)
-     - 16.5% (one after one, 4.09 against 4.77 ns)
+     - 3.61, 3.63 ns (one after zero)
+     - 14.5% (zero after zero, 3.03 against 3.46 ns)
+     - 5.50, 5.51 ns (zero after one)
+     - 9.0% (one after one, 4.09 against 4.46 ns)
    * - 5 mm, 5 ns island turnaround
-     - 2.44, 2.66 ns (zero after one)
-     - 9.8% (zero after zero)
-     - 4.09, 4.17 ns (zero after one)
-     - 9.5% (one after one)
+     - 2.44, 2.50 ns (zero after one)
+     - 3.0% (zero after zero)
+     - 4.09, 4.01 ns (zero after one)
+     - 2.2% (one after zero)
 
-Every symbol decoded in all six pairs of runs. The model stays slow on 8 mm, most on pairs that
-follow the same symbol, where the node starts furthest from idle, so the 15% of model_latency holds
-it at 3 mm and at the slower turnaround but not at 8 mm. These runs took 37 to 61 CPU s each.
+Every symbol decoded in all six pairs of runs, and every error is within the 15% of model_latency.
+The model is slow on 8 mm on pairs that follow the same symbol, where the node starts furthest from
+idle and its comparator has the least time to return to its clamp between the two symbols. These
+runs took 32 to 60 CPU s each.
 
 The model does not draw supply current and carries no mismatch or noise. It steps the levels at a
 range change where tl_bias ramps them, which is why it shows x for a symbol within t_settle.

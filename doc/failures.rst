@@ -309,6 +309,18 @@ Island A's mid-word reset delivered an altered word
    the mid-word bench now accepts the word in flight as lost or altered after a reset of island A,
    and the datasheet says so.
 
+Model slow on every one with the assist at fast_cold
+   model_latency read 17.25% at fast_cold, against 15%, in the slow range with the assist, where a
+   one after a one took 2.79 ns in the model and 2.38 ns on transistors. Every one was slow and every
+   zero within 2.5%, which rules out the first suspect, one slope factor on both sides of idle,
+   because a slope of its own above idle makes a one faster still. The cause is the source pulse.
+   The source legs' node floats up to vdd while their switch is off, and the switch dumps it onto
+   the wire as it closes, so in encstep at fast_cold the pulse peaks near 190 uA 0.3 ns after
+   req_in and carries about 35 of its 112 fC in its first 0.5 ns, where the model's rectangle of
+   the mean current carried 11%. model/characterise.py now takes each pulse as an early step and a
+   plateau that together carry its charge, and tl_tx applies both. The slow range with the assist
+   went to 6.2% at fast_cold, and the worst error of any corner is now in the plain link.
+
 CI passed its CPU budget
    The equation model's bench (about 7 CPU minutes a corner), its Verilator builds at -Os (16 CPU
    minutes, mostly the 32-bit bus) and the two model faults at four corners took the clean-clone CI
@@ -317,3 +329,18 @@ CI passed its CPU budget
    the committed parameters, before its block runs, saved the model fault's runs, but the command
    then never read $SIGNOFF_NETLIST and signoff rightly refused the fault, so it was taken out. The
    budget is still passed and stays open.
+
+   A clean-clone CI run of df58ac1 took 205 CPU minutes (12326 s of user and system time over
+   2546 s, with other runs beside it). The 28 locked link runs take 95 of them, 3.4 CPU minutes
+   each at slow_cold. In a link run about 85% of the time is matrix load, the PSP evaluation of
+   about 1030 devices, 840 of them the four drawn cells of each bit, whose extracted netlists hold
+   every finger and dummy as a device of its own (tl_assist 94 against 50 in its schematic,
+   tl_dmir 52 against 26). The time points are set by the 100 ps step cap that d_cosim's 100 ps
+   island delay needs. A cap and delay of 150 or 200 ps cut the CPU by 20 to 40%, but some
+   split-supply and slow-range runs stopped with a timestep too small. KLU and device bypass
+   gained nothing, and a trtol of 14 cut the iterations by 8 to 13% only. The planted model fault
+   now runs the model's own benches on every corner's committed parameters instead of the four
+   block runs (about 14 CPU minutes), and the block runs' step cap went from 50 to 200 ps where
+   the circuit settles between steps. The budget stays open. Drawn cells with fewer fingers are
+   the remedy left.
+

@@ -240,12 +240,62 @@ def startup_table(run):
     return list_table("start-up, range change and rails", ["Figure", *CORNERS], body)
 
 
+def parameter_file(path):
+    """Keys and values of a model parameter file, in file order, without the corner line."""
+    if not path.is_file():
+        raise FigureError(f"{path}: missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#") or fields[0] == "corner":
+            continue
+        if len(fields) != 2:
+            raise FigureError(f"{path}: '{line}' is not a key and a value")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise FigureError(f"{path}: {fields[0]} = {fields[1]} is not a number")
+        if fields[0] in found:
+            raise FigureError(f"{path}: {fields[0]} given twice")
+        found[fields[0]] = value
+    return found
+
+
+def model_tables(run):
+    model = run / "spec" / "model"
+    files = {corner: parameter_file(run_folder(model, corner) / "params.txt") for corner in CORNERS}
+    keys = list(files[CORNERS[0]])
+    for corner, values in files.items():
+        if list(values) != keys:
+            raise FigureError(f"{model / corner / 'params.txt'}: keys differ from {CORNERS[0]}'s")
+    parameters = [[key] + [f"{files[corner][key]:.4g}" for corner in CORNERS] for key in keys]
+
+    comparison = []
+    printed_by_corner = {corner: printed(run_folder(model, corner) / "command.log") for corner in CORNERS}
+    for label, name in (("fast range, assist high", "fast_assist"), ("fast range, assist low", "fast_plain"),
+                        ("slow range, assist high", "slow_assist"), ("slow range, assist low", "slow_plain")):
+        cells = []
+        for corner in CORNERS:
+            figures = printed_by_corner[corner]
+            keys_wanted = [f"bit_latency_{name}_ns", f"model_latency_{name}_ns", f"latency_error_{name}_pct"]
+            missing = [key for key in keys_wanted if key not in figures]
+            if missing:
+                raise FigureError(f"model at {corner}: no {', '.join(missing)}")
+            transistors, modelled, error = (figures[key] for key in keys_wanted)
+            cells.append(f"{transistors:.2f}, {modelled:.2f} ns, {error:.1f}%")
+        comparison.append([label] + cells)
+    return (list_table("model parameters per corner, model/params/", ["Key", *CORNERS], parameters),
+            list_table("one-bit bench on 5 mm against the model: worst pair on transistors, in the model, and the "
+                       "largest error over the pairs", ["Mode", *CORNERS], comparison))
+
+
 def write(run, run_name, output):
     rows = spec_rows(ROOT / "signoff" / "trilink.toml")
     link_timing, link_supply = link_tables(run)
     tables = {"spec": spec_table(run, rows), "link": link_timing, "supply": link_supply,
               "bit": bit_table(run), "thresholds": threshold_table(run),
               "startup": startup_table(run)}
+    tables["model_params"], tables["model"] = model_tables(run)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
     for name, table in tables.items():

@@ -34,7 +34,8 @@ NOT_DECODED = -1.0
 
 RANGE_KEYS = (
     "idle_ua", "zero_ua", "one_ua", "bias_ua", "trip_low_ua", "trip_high_ua", "encoder_delay_ns",
-    "assist_sink_ua", "assist_sink_ns", "assist_source_ua", "assist_source_ns", "c_in_ff", "slope_factor",
+    "assist_sink_ua", "assist_sink_ns", "assist_source_ua", "assist_source_ns", "assist_sink_early_ua",
+    "assist_sink_early_ns", "assist_source_early_ua", "assist_source_early_ns", "c_in_ff", "slope_factor",
     "comparator_low_fall_fc", "comparator_low_fall_ns", "comparator_low_rise_fc", "comparator_low_rise_ns",
     "comparator_high_rise_fc", "comparator_high_rise_ns", "comparator_high_fall_fc", "comparator_high_fall_ns",
 )
@@ -198,10 +199,7 @@ def encoder_steps(wave, hold, levels):
     """Switching delay of the encoder and the assist's pulses into the fixed load of model/encstep.spice.
 
     The delay runs from req_in at half the supply to the load current halfway between the two
-    levels, and is the mean of a zero, its return, a one and its return with the assist low. The
-    pulse is read from the assist's ammeter, positive while it sinks. Its width is the time for
-    which it exceeds the idle level, as in bench/assist.spice, and its current is its charge over
-    that width, so that a rectangle carries the same charge.
+    levels, and is the mean of a zero, its return, a one and its return with the assist low.
     """
     time = column(wave, "time")
     half = max(column(wave, "vdd")) / 2
@@ -218,23 +216,68 @@ def encoder_steps(wave, hold, levels):
         if edge is None or arrival is None or arrival > (start + 0.5) * hold:
             raise MeasureError(f"encstep: no encoder edge near {start * hold * 1e9:.0f} ns")
         delays.append(arrival - edge)
+    delay = statistics.mean(delays)
 
-    pulse = column(wave, "i(vpulse)")
-    figures = {"encoder_delay_ns": statistics.mean(delays) * 1e9}
+    figures = {"encoder_delay_ns": delay * 1e9}
     for name, start, sign in (("sink", 5, 1.0), ("source", 7, -1.0)):
-        charge = 0.0
-        width = 0.0
-        for k in range(1, len(time)):
-            if start * hold <= time[k - 1] and time[k] <= (start + 1) * hold:
-                step = time[k] - time[k - 1]
-                charge += sign * (pulse[k] + pulse[k - 1]) / 2 * step
-                if sign * (pulse[k] + pulse[k - 1]) / 2 > idle:
-                    width += step
-        if not width > 0 or not charge > 0:
-            raise MeasureError(f"encstep: no {name} pulse")
-        figures[f"assist_{name}_ua"] = charge / width * 1e6
-        figures[f"assist_{name}_ns"] = width * 1e9
+        edge = crossing(time, request, half, True, (start - 0.5) * hold)
+        if edge is None:
+            raise MeasureError(f"encstep: no req_in edge for the {name} pulse")
+        figures.update(assist_pulse(time, [sign * value for value in column(wave, "i(vpulse)")], edge + delay,
+                                    start * hold, (start + 1) * hold, idle, name))
     return figures
+
+
+def assist_pulse(time, pulse, opens, window_start, window_end, idle, name):
+    """An assist pulse as an early step and a plateau that carry its charge, both from 'opens'.
+
+    pulse is the assist's current, positive in the pulse's own direction, and opens is where the
+    model starts the pulse (req_in's edge plus the encoder delay). The pulse ends where its current
+    last exceeds the idle level, as in bench/assist.spice. The plateau level is the mean over 40 to
+    90 % of the pulse, and the early step lasts from the start until the current, past its peak,
+    first comes within a quarter of that level. Each step's current is its charge over its time, so
+    both rectangles together carry the whole charge of the window.
+    """
+    samples = [k for k in range(1, len(time)) if window_start <= time[k - 1] and time[k] <= window_end]
+    if not samples:
+        raise MeasureError(f"encstep: no samples in the {name} window")
+
+    # trapezoids, cut at begin and end
+    def charge_between(begin, end):
+        total = 0.0
+        for k in samples:
+            low, high = max(time[k - 1], begin), min(time[k], end)
+            if high > low:
+                middle = (low + high) / 2
+                value = pulse[k - 1] + (pulse[k] - pulse[k - 1]) * (middle - time[k - 1]) / (time[k] - time[k - 1])
+                total += value * (high - low)
+        return total
+
+    above = [k for k in samples if pulse[k] > idle]
+    if not above:
+        raise MeasureError(f"encstep: no {name} pulse")
+    ends = time[above[-1]]
+    width = ends - opens
+    charge = charge_between(window_start, window_end)
+    if not width > 0 or not charge > 0:
+        raise MeasureError(f"encstep: no {name} pulse after the encoder's edge")
+
+    plateau = charge_between(opens + 0.4 * width, opens + 0.9 * width) / (0.5 * width)
+    # the switch's turn-off kicks the wire too, so the opening peak is sought in the first half alone
+    peak = max((k for k in samples if opens <= time[k] <= opens + width / 2), key=lambda k: pulse[k], default=None)
+    if peak is None or not plateau > 0:
+        raise MeasureError(f"encstep: no {name} plateau")
+    settled = next((time[k] for k in samples if time[k] > time[peak] and pulse[k] <= 1.25 * plateau), ends)
+    early_width = settled - opens
+    if not 0 < early_width < width:
+        raise MeasureError(f"encstep: the {name} pulse's early step is {early_width * 1e9:.3g} ns of {width * 1e9:.3g} ns")
+    early_charge = charge_between(window_start, settled)
+    return {
+        f"assist_{name}_ua": (charge - early_charge) / (width - early_width) * 1e6,
+        f"assist_{name}_ns": width * 1e9,
+        f"assist_{name}_early_ua": early_charge / early_width * 1e6,
+        f"assist_{name}_early_ns": early_width * 1e9,
+    }
 
 
 def decoder_transfer(wave):

@@ -58,7 +58,7 @@ wrdata decdc.txt v(x) v(w) v(req_out) v(data_out) v(vrx)
 
 * steps from idle to zero, idle, one and idle
 alter vsweep dc = 1
-tran 10p $&tstop 0 50p
+tran 10p $&tstop 0 200p
 wrdata decstep.txt v(y) v(w) v(req_out) v(data_out) v(vrx)
 .endc
 .end

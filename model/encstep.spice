@@ -45,7 +45,7 @@ vfixed wl vss 0.3
 
 .control
 set num_threads=1
-tran 10p $&tstop 0 50p
+tran 10p $&tstop 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata encstep.txt v(vdd) v(req_in) v(data_in) v(assist) i(vload) i(vpulse)

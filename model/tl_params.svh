@@ -19,14 +19,19 @@ localparam int ASSIST_SINK = 7;
 localparam int ASSIST_SINK_WIDTH = 8;
 localparam int ASSIST_SOURCE = 9;
 localparam int ASSIST_SOURCE_WIDTH = 10;
-localparam int INPUT_CAPACITANCE = 11;
-localparam int SLOPE_FACTOR = 12;
+// each pulse opens with a short step of its own current, inside its width
+localparam int ASSIST_SINK_EARLY = 11;
+localparam int ASSIST_SINK_EARLY_WIDTH = 12;
+localparam int ASSIST_SOURCE_EARLY = 13;
+localparam int ASSIST_SOURCE_EARLY_WIDTH = 14;
+localparam int INPUT_CAPACITANCE = 15;
+localparam int SLOPE_FACTOR = 16;
 // each comparator edge has a charge in fC and a gate delay in ns, charge first
-localparam int COMPARATOR_LOW_FALL = 13;
-localparam int COMPARATOR_LOW_RISE = 15;
-localparam int COMPARATOR_HIGH_RISE = 17;
-localparam int COMPARATOR_HIGH_FALL = 19;
-localparam int RANGE_KEYS = 21;
+localparam int COMPARATOR_LOW_FALL = 17;
+localparam int COMPARATOR_LOW_RISE = 19;
+localparam int COMPARATOR_HIGH_RISE = 21;
+localparam int COMPARATOR_HIGH_FALL = 23;
+localparam int RANGE_KEYS = 25;
 
 // keys of the whole block
 localparam int BLOCK_BASE = 2 * RANGE_KEYS;
@@ -101,6 +106,10 @@ function automatic string key_name(input int index);
         ASSIST_SINK_WIDTH: return {range, ".assist_sink_ns"};
         ASSIST_SOURCE: return {range, ".assist_source_ua"};
         ASSIST_SOURCE_WIDTH: return {range, ".assist_source_ns"};
+        ASSIST_SINK_EARLY: return {range, ".assist_sink_early_ua"};
+        ASSIST_SINK_EARLY_WIDTH: return {range, ".assist_sink_early_ns"};
+        ASSIST_SOURCE_EARLY: return {range, ".assist_source_early_ua"};
+        ASSIST_SOURCE_EARLY_WIDTH: return {range, ".assist_source_early_ns"};
         INPUT_CAPACITANCE: return {range, ".c_in_ff"};
         SLOPE_FACTOR: return {range, ".slope_factor"};
         COMPARATOR_LOW_FALL: return {range, ".comparator_low_fall_fc"};

@@ -62,15 +62,19 @@ module tl_tx (
     // one before the first is due replaces it. There every update gets its own process.
     // req_in and data_in reach the steering pairs and the assist after the encoder's switching
     // delay. A pulse starts when the delayed req_in and assist are both high, sinks on a zero and
-    // sources on a one for the file's width, and stops early when either falls. The wire carries
-    // it on top of the encoder's level. An unknown assist pin makes the wire unknown for the
-    // width of the pulse that it may have started.
+    // sources on a one for the file's width, and stops early when either falls. It opens with the
+    // early current, which carries the charge that the pulse legs' floating node dumps onto the
+    // wire, and holds the plateau current for the rest of its width. The wire carries it on top of
+    // the encoder's level. An unknown assist pin makes the wire unknown for the width of the pulse
+    // that it may have started.
     for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : bits
         logic [1:0] steered;
         logic started_before = 1'b0;
         logic pulsing = 1'b0;
+        logic opening = 1'b0;
         int unsigned pulses = 0;
         logic [31:0] due = 32'b0;
+        logic [31:0] opening_due = 32'b0;
 
         wire request = steered[1];
         wire data = steered[0];
@@ -96,6 +100,16 @@ module tl_tx (
 `endif
         endtask
 
+        task automatic end_opening_after(input real delay, input int unsigned value);
+`ifdef VERILATOR
+            fork
+                #(delay) opening_due = value;
+            join_none
+`else
+            opening_due <= #(delay) value;
+`endif
+        endtask
+
         always begin
             wait (parameters_loaded);
             steer_after(range_value(selected_range(), ENCODER_DELAY), {req_in, data_in[bit_index]});
@@ -104,18 +118,28 @@ module tl_tx (
 
         task automatic start_pulse;
             real width;
+            real early;
 
-            if (data === 1'b0)
+            if (data === 1'b0) begin
                 width = range_value(selected_range(), ASSIST_SINK_WIDTH);
-            else if (data === 1'b1)
+                early = range_value(selected_range(), ASSIST_SINK_EARLY_WIDTH);
+            end else if (data === 1'b1) begin
                 width = range_value(selected_range(), ASSIST_SOURCE_WIDTH);
-            else
+                early = range_value(selected_range(), ASSIST_SOURCE_EARLY_WIDTH);
+            end else begin
                 width = range_value(selected_range(), ASSIST_SINK_WIDTH) > range_value(selected_range(), ASSIST_SOURCE_WIDTH)
                     ? range_value(selected_range(), ASSIST_SINK_WIDTH) : range_value(selected_range(), ASSIST_SOURCE_WIDTH);
+                early = 0.0;
+            end
+            if (early > width)
+                early = width;
             pulses++;
             pulsing = width > 0.0;
+            opening = pulsing && early > 0.0;
             if (pulsing)
                 end_pulse_after(width, pulses);
+            if (opening)
+                end_opening_after(early, pulses);
         endtask
         // verilator lint_on ZERODLY
 
@@ -125,9 +149,9 @@ module tl_tx (
             if ($isunknown(started))
                 return unknown();
             if (data === 1'b0)
-                return -scaled(ASSIST_SINK);
+                return -scaled(opening ? ASSIST_SINK_EARLY : ASSIST_SINK);
             if (data === 1'b1)
-                return scaled(ASSIST_SOURCE);
+                return scaled(opening ? ASSIST_SOURCE_EARLY : ASSIST_SOURCE);
             return unknown();
         endfunction
 
@@ -145,6 +169,8 @@ module tl_tx (
             started = request & assist;
             if (due == pulses || started === 1'b0)
                 pulsing = 1'b0;
+            if (opening_due == pulses || !pulsing)
+                opening = 1'b0;
             if (started !== 1'b0 && started_before === 1'b0)
                 start_pulse();
             started_before = started;
@@ -159,7 +185,7 @@ module tl_tx (
         always begin
             wait (parameters_loaded);
             update();
-            @(iref or vdd or range_fast or range_slow or assist or steered or due);
+            @(iref or vdd or range_fast or range_slow or assist or steered or due or opening_due);
         end
     end
 

@@ -95,9 +95,11 @@ module model_words;
         return bit_index < 2 ? 1.0 : 5.0;
     endfunction
 
-    // wire current at the decoder by segment, from req_in's rise
-    real starts [3];
-    real drives [3];
+    // wire current at the decoder by segment, from req_in's rise: the pulse's early step, its
+    // plateau, the symbol's level and idle after the release
+    localparam int SEGMENTS = 4;
+    real starts [SEGMENTS];
+    real drives [SEGMENTS];
 
     // time at which the node, driven by drives[k] from starts[k] on, first crosses trip and then
     // puts 'wanted' on the comparator node, each step in closed form; -1 when it never does
@@ -123,8 +125,8 @@ module model_words;
         taken = 0.0;
         result = -1.0;
         segment = 0;
-        while (segment < 3 && result < 0.0) begin
-            length = segment < 2 ? starts[segment + 1] - starts[segment] : LAST_SEGMENT;
+        while (segment < SEGMENTS && result < 0.0) begin
+            length = segment < SEGMENTS - 1 ? starts[segment + 1] - starts[segment] : LAST_SEGMENT;
             offset = 0.0;
             if (length > 0.0 && !crossed) begin
                 end_level = drives[segment] > 0.0 ? drives[segment] : 0.0;
@@ -179,19 +181,25 @@ module model_words;
     function automatic int symbol_drives(input logic symbol, input real route, input real held);
         int range;
         real level_now;
+        real early;
+        real early_width;
         real pulse;
         real width;
 
         range = range_in_use();
         level_now = symbol ? level(range, ONE_LEVEL) : level(range, ZERO_LEVEL);
+        early = !assist ? 0.0 : symbol ? level(range, ASSIST_SOURCE_EARLY) : -level(range, ASSIST_SINK_EARLY);
+        early_width = !assist ? 0.0 : range_value(range, symbol ? ASSIST_SOURCE_EARLY_WIDTH : ASSIST_SINK_EARLY_WIDTH);
         pulse = !assist ? 0.0 : symbol ? level(range, ASSIST_SOURCE) : -level(range, ASSIST_SINK);
         width = !assist ? 0.0 : range_value(range, symbol ? ASSIST_SOURCE_WIDTH : ASSIST_SINK_WIDTH);
         starts[0] = arrival(route);
-        starts[1] = starts[0] + (width < held ? width : held);
-        starts[2] = starts[0] + held;
-        drives[0] = level_now + pulse;
-        drives[1] = level_now;
-        drives[2] = level(range, IDLE_LEVEL);
+        starts[1] = starts[0] + (early_width < held ? early_width : held);
+        starts[2] = starts[0] + (width < held ? width : held);
+        starts[3] = starts[0] + held;
+        drives[0] = level_now + early;
+        drives[1] = level_now + pulse;
+        drives[2] = level_now;
+        drives[3] = level(range, IDLE_LEVEL);
         return 0;
     endfunction
 
@@ -223,12 +231,12 @@ module model_words;
         range = range_in_use();
         kind = symbol ? COMPARATOR_HIGH_FALL : COMPARATOR_LOW_RISE;
         void'(symbol_drives(symbol, route, high));
-        release_time = starts[2];
+        release_time = starts[SEGMENTS - 1];
         node = level(range, IDLE_LEVEL);
-        for (int segment = 0; segment < 2; segment++)
+        for (int segment = 0; segment < SEGMENTS - 1; segment++)
             if (starts[segment + 1] > starts[segment])
                 node = node_after(node, drives[segment], starts[segment + 1] - starts[segment], node_charge(route));
-        for (int segment = 0; segment < 3; segment++) begin
+        for (int segment = 0; segment < SEGMENTS; segment++) begin
             starts[segment] = 0.0;
             drives[segment] = level(range, IDLE_LEVEL);
         end

@@ -240,6 +240,29 @@ def test_encoder_steps_known(tmp_path):
     assert found["assist_source_ns"] == pytest.approx(1.1, rel=0.02)
 
 
+def test_encoder_steps_early_step_known(tmp_path):
+    text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9, 450e-6, 0.2e-9),
+                        (110e-6, 1.1e-9, 300e-6, 0.4e-9))
+    found = characterise.encoder_steps(wave(text, tmp_path), 30e-9, LEVELS)
+    assert found["assist_sink_early_ua"] == pytest.approx(450.0, rel=0.05)
+    assert found["assist_sink_early_ns"] == pytest.approx(0.2, rel=0.05)
+    assert found["assist_sink_ua"] == pytest.approx(150.0, rel=0.02)
+    assert found["assist_sink_ns"] == pytest.approx(1.2, rel=0.02)
+    assert found["assist_source_early_ua"] == pytest.approx(300.0, rel=0.05)
+    assert found["assist_source_early_ns"] == pytest.approx(0.4, rel=0.05)
+    assert found["assist_source_ua"] == pytest.approx(110.0, rel=0.02)
+    assert found["assist_source_ns"] == pytest.approx(1.1, rel=0.02)
+
+
+def test_encoder_steps_flat_pulse_has_no_early_charge(tmp_path):
+    text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9), (110e-6, 1.1e-9))
+    found = characterise.encoder_steps(wave(text, tmp_path), 30e-9, LEVELS)
+    for name, current in (("sink", 150.0), ("source", 110.0)):
+        early_charge = found[f"assist_{name}_early_ua"] * found[f"assist_{name}_early_ns"]
+        assert early_charge == pytest.approx(current * found[f"assist_{name}_early_ns"], rel=0.05)
+        assert found[f"assist_{name}_early_ns"] < 0.05
+
+
 def test_encoder_steps_without_a_pulse_fail(tmp_path):
     text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9), (0.0, 0.0))
     with pytest.raises(MeasureError):
@@ -311,7 +334,7 @@ def test_parameter_file_has_every_key_once(tmp_path):
     assert all(len(fields) == 2 for fields in lines)
     assert len(keys) == len(set(keys)) == 1 + 2 * len(characterise.RANGE_KEYS) + len(characterise.BLOCK_KEYS)
     values = {fields[0]: fields[1] for fields in lines}
-    assert values["slow.c_in_ff"] == "12" and values["route_ff_per_mm"] == "2"
+    assert values["slow.c_in_ff"] == "16" and values["route_ff_per_mm"] == "2"
     assert "model/characterise.py" in path.read_text().splitlines()[0]
 
 

@@ -101,3 +101,35 @@ def test_script_writes_and_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "doc" / "figures.py"), str(tmp_path / "none"), "x", str(output)],
                           capture_output=True, text=True)
     assert done.returncode == 1
+
+
+def test_model_tables_take_each_corner_and_mode(tmp_path):
+    write_run(tmp_path, model_error={("fast_cold", "slow_assist"): 6.2, ("tt", "fast_plain"): 8.1})
+    parameters, comparison = figures.model_tables(tmp_path)
+    rows = {line.split("\n")[0]: [cell.strip() for cell in line.split("\n     - ")[1:]]
+            for line in comparison.split("   * - ")[1:]}
+    assert rows["slow range, assist high"][3] == "4.00, 4.10 ns, 6.2%"
+    assert rows["fast range, assist low"][0] == "3.00, 3.10 ns, 8.1%"
+    assert rows["fast range, assist high"][3] == "2.00, 2.10 ns, 5.0%"
+    params = {line.split("\n")[0]: [cell.strip() for cell in line.split("\n     - ")[1:]]
+              for line in parameters.split("   * - ")[1:]}
+    assert params["fast.idle_ua"] == ["40", "41", "42", "43"]
+    assert params["slow.c_in_ff"] == ["600", "610", "620", "630"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other keys", "no error"])
+def test_model_tables_fail_on_a_damaged_run(tmp_path, damage):
+    write_run(tmp_path)
+    folder = tmp_path / "spec" / "model" / "slow_hot"
+    if damage == "missing":
+        (folder / "params.txt").unlink()
+    elif damage == "garbled":
+        (folder / "params.txt").write_text("corner slow_hot\nfast.idle_ua 40,2\nslow.c_in_ff 600\ntemp_c 27\n")
+    elif damage == "other keys":
+        (folder / "params.txt").write_text("corner slow_hot\nfast.idle_ua 40\ntemp_c 27\n")
+    else:
+        text = (folder / "command.log").read_text()
+        (folder / "command.log").write_text(text.replace("latency_error_slow_plain_pct", "latency_error_slow_pct"))
+    with pytest.raises(figures.FigureError):
+        figures.model_tables(tmp_path)
+

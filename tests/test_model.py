@@ -101,6 +101,7 @@ MUTANTS = {
     "gate delay": ("tl_rx.sv", "show_after(comparator_value(", "show_after(2.0 * comparator_value("),
     "node charge": ("tl_rx.sv", "* thermal * 1.0e9", "* thermal * 2.0e9"),
     "completion": ("tl_rx_c_element.sv", "delay = value ? rise_ns : fall_ns", "delay = value ? 2.0 * rise_ns : fall_ns"),
+    "source pulse opening": ("tl_tx.sv", "opening ? ASSIST_SOURCE_EARLY : ASSIST_SOURCE", "ASSIST_SOURCE"),
 }
 
 
@@ -115,6 +116,41 @@ def test_a_latency_twice_over_fails_the_words(tmp_path, mutant):
     sources = [ROOT / "tb" / "model_words.sv", *(folder / path.name for path in MODEL)]
     program = icarus(tmp_path, "mutant", sources, "model_words", include=folder)
     assert failures(simulate(program, f"+trilink_params={PARAMS}")) > 0
+
+
+# model/benches.py, which the planted model fault runs with every corner's parameters
+@pytest.fixture(scope="session")
+def benches():
+    programs = ["build/model_words.vvp", "build/model_bus32.vvp", "build/verilator/model_words",
+                "build/verilator/model_bus32"]
+    result = run(["make", "-s", "-C", ROOT, *programs])
+    assert result.returncode == 0, result.stderr
+    return ROOT / "model" / "benches.py"
+
+
+def test_benches_pass_on_the_fixture(benches):
+    result = run([sys.executable, benches, PARAMS])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"{PARAMS}: failures = 0" in result.stdout
+
+
+def test_benches_report_a_failing_model(benches, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(replace_line(PARAMS.read_text(), "slow.one_ua", "slow.one_ua 12.2"))
+    result = run([sys.executable, benches, PARAMS, path])
+    assert result.returncode == 1
+    assert f"{PARAMS}: failures = 0" in result.stdout and "model benches failed" in result.stdout
+
+
+@pytest.mark.parametrize("garble", ["missing", "garbled", "none"])
+def test_benches_stop_without_a_usable_file(benches, tmp_path, garble):
+    path = tmp_path / "params.txt"
+    if garble == "garbled":
+        path.write_text(GARBLED["not a number"](PARAMS.read_text()))
+    arguments = [] if garble == "none" else [path]
+    result = run([sys.executable, benches, *arguments])
+    assert result.returncode == 2
+    assert "model benches failed" not in result.stdout
 
 
 GARBLED = {

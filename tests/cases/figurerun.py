@@ -11,10 +11,24 @@ def folder_name(corner, at):
     return "_".join([corner] + [f"{key}_{value:g}" for key, value in sorted(at.items())])
 
 
-def write_run(path, latency=None, values=None):
-    """Every bench run that the tables read, with latency_ns of the link by (corner, fast)."""
+MODEL_NAMES = ("fast_assist", "fast_plain", "slow_assist", "slow_plain")
+
+
+def write_run(path, latency=None, values=None, model_error=None):
+    """Every bench run that the tables read, with latency_ns of the link by (corner, fast) and the
+    model's latency error by (corner, mode)."""
     latency = latency or {}
+    model_error = model_error or {}
     for index, corner in enumerate(CORNERS):
+        folder = path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "params.txt").write_text(f"# made up\ncorner {corner}\nfast.idle_ua {40 + index}\n"
+                                           f"slow.c_in_ff {600 + 10 * index}\ntemp_c 27\n")
+        lines = []
+        for offset, name in enumerate(MODEL_NAMES):
+            lines += [f"bit_latency_{name}_ns = {2.0 + offset}", f"model_latency_{name}_ns = {2.1 + offset}",
+                      f"latency_error_{name}_pct = {model_error.get((corner, name), 5.0)}"]
+        (folder / "command.log").write_text("\n".join(lines + ["latency_error_pct = 5", "failures = 0"]) + "\n")
         for at in LINK_MODES:
             folder = path / "spec" / "link" / folder_name(corner, at)
             folder.mkdir(parents=True)

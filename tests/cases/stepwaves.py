@@ -15,7 +15,8 @@ def table(names, rows):
 def encoder_wave(hold, idle, zero, one, delay, sink, source, step=10e-12):
     """Encoder steps with the assist low and then high, the load current following req_in after delay.
 
-    sink and source are (current, width) rectangles, the pulse starting with the encoder's edge.
+    sink and source are (current, width) rectangles, the pulse starting with the encoder's edge,
+    or (current, width, early current, early width) for a pulse that opens with a step of its own.
     """
     requests = [(k * hold, k % 2 == 1) for k in range(1, 9)]
     rows = []
@@ -36,9 +37,10 @@ def encoder_wave(hold, idle, zero, one, delay, sink, source, step=10e-12):
         data_moved = (2.5 * hold <= moved < 4.5 * hold) or moved >= 6.5 * hold
         load = idle if not request_moved else (one if data_moved else zero)
         pulse = 0.0
-        for start, sign, (current, width) in ((5 * hold, 1.0, sink), (7 * hold, -1.0, source)):
+        for start, sign, shape in ((5 * hold, 1.0, sink), (7 * hold, -1.0, source)):
+            current, width, early, early_width = (tuple(shape) + (0.0, 0.0))[:4]
             if start + delay <= time < start + delay + width:
-                pulse = sign * current
+                pulse = sign * (early if time < start + delay + early_width else current)
         rows.append((time, 1.2, 1.2 * high, 1.2 * data, 1.2 * assist, load - pulse, pulse))
     return table(["time", "v(vdd)", "v(req_in)", "v(data_in)", "v(assist)", "i(vload)", "i(vpulse)"], rows)
 
