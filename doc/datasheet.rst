@@ -1,7 +1,7 @@
 trilink datasheet
 =================
 
-.. |run| replace:: the clean-clone CI run of commit 98b08b4
+.. |run| replace:: the clean-clone CI run of commit 85ea141
 
 trilink carries a four-bit word between two clock islands of an IHP SG13G2 chip over one of two
 metal3 route lengths. Each bit crosses its route as a three-level current, and one voltage-mode
@@ -793,7 +793,8 @@ bit's latency and release and both halves of each handshake to known answers tha
 the same equations in its own code (within 0.5% and 5 ps). Every word is then sent again at the
 shortest turnaround and only its data checked, and the bench ends with each undefined state above.
 A model whose encoder, route, comparator gate or completion delay, or whose node charge, is doubled
-fails it (tests/test_model.py), and so does the planted fault model_latency_double. tb/model_bus32.sv
+fails it (tests/test_model.py), and so does one whose source pulse has no early step, and the
+planted fault model_latency_double fails it with every corner's parameters. tb/model_bus32.sv
 sends 16 32-bit words in each range through tl_tx32 and tl_rx32.
 
 The parameters of the four corners follow. The slow-range keys are those of 12 uA and the fast-range
@@ -814,7 +815,7 @@ the slow range with the assist came out 12 to 17% slow at fast_cold. The sink le
 spike. model/characterise.py therefore takes each pulse from encstep as an early step and a
 plateau, and tl_tx applies both.
 
-A model run took MODEL_CPU CPU minutes, the most at MODEL_SLOWEST.
+A model run took 5.3 CPU minutes at tt and 5.0 at slow_hot, each run alone by hand.
 
 The model was also compared by hand, at tt with the assist high and the parameters of the tt run
 above, on routes of 3 mm and 8 mm, which no characterisation run uses, and at the 5 mm route with a
@@ -914,7 +915,8 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist while LVS sti
      - logic_bench
    * - tests/faults/model_latency_double.patch
      - the model applies the encoder's switching delay twice
-     - model_bench
+     - the model's own benches under Icarus Verilog with every corner's committed parameters
+       (``make modelbench``)
 
 Layout
 ------
@@ -1222,16 +1224,12 @@ Not run and pending
 
 The tables of this sheet marked as |run| come from the signoff run inside that CI run, made by
 doc/figures.py from its run folders, with tl_dmir, tl_drest, tl_enc and tl_assist extracted in every
-link, bit, trip, rangeswitch, coupling and power run. Every locked row is met there except
-model_latency at fast_cold (17.25% against 15%, the model's slow range with the assist, a one after a
-one), so trilink ends SIGNOFF OPEN. That run stopped at a planted logic fault whose patch no longer
-applied to tl_rx_ctrl, so the drawn cells' own configurations did not run in it, and their areas and
-node capacitances are those of the clean-clone CI run of commit 2cd9538, whose cells are unchanged.
-The patch was remade and the fault caught by hand (74 failures of the logic bench).
+link, bit, trip, rangeswitch, coupling and power run. Every locked row is met there, and trilink
+ends SIGNOFF PASS. The drawn cells' own configurations end SIGNOFF PASS in the same CI run.
 
-signoff/pending lists model_latency at fast_cold, the transistor bus's latency with its
-single-buffer request net, and the synchronisers' MTBF at the slow corners. The controller, MTBF,
-model and bus figures name their own runs.
+signoff/pending lists the transistor bus's latency with its single-buffer request net, the
+synchronisers' MTBF at the slow corners and the CPU budget of CI. The controller, MTBF, model and
+bus figures name their own runs.
 
 The threshold sigma was also run by hand on the trip bench (slow range, extracted array), with 95%
 bounds from the chi-square distribution:

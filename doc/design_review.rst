@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by hand calculation against the kit's data, again after
 the first transistor-level cut had run (R13 to R21, and S1 from a second reading of the budgets), and
 again once the whole specification stood on transistors (R22 to R25), and once more with the
-decoder array drawn (R26 to R32). Each finding below changed the
+decoder array drawn (R26 to R32), and with the bit's signal path drawn, the model and the bus
+built (R33 to R42, of which R33 is taken up below so far). Each finding below changed the
 plan, and each has the test or run that covers it. The state column gives what has been run in the
 project so far. Figures marked extracted use the drawn tl_dmir array with every other cell as
 schematic, and unless a row names another run they come from the signoff run of commit 9982d70.
@@ -250,10 +251,8 @@ schematic, and unless a row names another run they come from the signoff run of 
      - blocks use in a chip
      - A model from the route's RC per millimetre, the input node's discharge, the assist's charge and
        the gate delays, characterised from block runs without the reference circuit.
-     - model bench at every corner, in the clean-clone CI run of commit 98b08b4: model_latency 8.82
-       to 12.03% at tt, slow_cold and slow_hot, and 17.25% at fast_cold (slow range, assist, a one
-       after a one), which is open in signoff/pending. By hand at tt: 13.2% at 3 mm, 19.9% at 8 mm
-       and 9.8% at a 5 ns island turnaround. Open at fast_cold and on long routes.
+     - model bench at every corner: model_latency 7.6 to 9.2% in the clean-clone CI run of commit 85ea141, after the fix of R33.
+       By hand at tt: 4.3% at 3 mm, 14.5% at 8 mm and 3.0% at a 5 ns island turnaround. Done.
    * - R27
      - The model decodes a clean one with vdd at 0 V, takes both range pins high as fast, and has no
        band around a threshold.
@@ -261,7 +260,8 @@ schematic, and unless a row names another run they come from the signoff run of 
      - X for every state that the transistors do not define.
      - model bench under Icarus Verilog and Verilator with the illegal states, known-answer
        latencies and a 32-bit bus: 0 failures at every corner (clean-clone CI run of commit
-       98b08b4). model_latency_double.patch and enc_one_leg_units.patch were caught there. Done.
+       98b08b4). model_latency_double.patch and enc_one_leg_units.patch were caught there, and
+       model_latency_double.patch is caught on every corner's committed parameters in the clean-clone CI run of commit 85ea141. Done.
    * - R28
      - The logic bench checks neither t_su nor the four-phase order on island A's pins.
      - loses margin
@@ -314,6 +314,19 @@ schematic, and unless a row names another run they come from the signoff run of 
        integration section, the start-up sequence, the bench drivers and loads, a timing diagram
        and the supply current per supply, mode and corner, and its tables come from one run
        through doc/figures.py. Done, to be read at the next review.
+   * - R33
+     - model_latency misses at fast_cold in the slow range with the assist (17.25%). Every one is
+       slow and every zero within 2.5%. The source pulse opens with a spike, because the source
+       legs' node floats to vdd while the switch is off, and the model's rectangle carried too
+       little charge early.
+     - blocks model_latency
+     - Each pulse taken from the encoder block run as an early step and a plateau that carry its
+       charge, and applied so in tl_tx, for the sink as for the source.
+     - model bench at every corner, both ranges and both modes, in the clean-clone CI run of commit 85ea141: model_latency
+       7.6 to 9.2%, the slow range with the assist 3.1 to 6.6%. By hand at tt: 4.3% at 3 mm,
+       14.5% at 8 mm and 3.0% at a 5 ns island turnaround. Done for the pulse. The one-bit bench
+       still starts with a zero, so a one from a settled idle is compared only in tb/model_words.sv
+       against the equations, not against transistors. Open.
 
 Threshold sigma shares
 ----------------------

@@ -318,8 +318,9 @@ Model slow on every one with the assist at fast_cold
    the wire as it closes, so in encstep at fast_cold the pulse peaks near 190 uA 0.3 ns after
    req_in and carries about 35 of its 112 fC in its first 0.5 ns, where the model's rectangle of
    the mean current carried 11%. model/characterise.py now takes each pulse as an early step and a
-   plateau that together carry its charge, and tl_tx applies both. The slow range with the assist
-   went to 6.2% at fast_cold, and the worst error of any corner is now in the plain link.
+   plateau that together carry its charge, and tl_tx applies both. In the clean-clone CI run of
+   85ea141 the slow range with the assist is within 6.6% at fast_cold, and the largest error of
+   any corner, 9.2%, is in the plain link.
 
 CI passed its CPU budget
    The equation model's bench (about 7 CPU minutes a corner), its Verilator builds at -Os (16 CPU
@@ -341,6 +342,7 @@ CI passed its CPU budget
    gained nothing, and a trtol of 14 cut the iterations by 8 to 13% only. The planted model fault
    now runs the model's own benches on every corner's committed parameters instead of the four
    block runs (about 14 CPU minutes), and the block runs' step cap went from 50 to 200 ps where
-   the circuit settles between steps. The budget stays open. Drawn cells with fewer fingers are
-   the remedy left.
+   the circuit settles between steps. The clean-clone CI run of 85ea141 took 1798 s and 168 CPU
+   minutes (10107 s). The budget stays open, and drawn cells with fewer fingers are the remedy
+   left.
 

@@ -244,14 +244,12 @@ def test_encoder_steps_early_step_known(tmp_path):
     text = encoder_wave(30e-9, 40e-6, 0.2e-6, 80e-6, 0.3e-9, (150e-6, 1.2e-9, 450e-6, 0.2e-9),
                         (110e-6, 1.1e-9, 300e-6, 0.4e-9))
     found = characterise.encoder_steps(wave(text, tmp_path), 30e-9, LEVELS)
-    assert found["assist_sink_early_ua"] == pytest.approx(450.0, rel=0.05)
-    assert found["assist_sink_early_ns"] == pytest.approx(0.2, rel=0.05)
-    assert found["assist_sink_ua"] == pytest.approx(150.0, rel=0.02)
-    assert found["assist_sink_ns"] == pytest.approx(1.2, rel=0.02)
-    assert found["assist_source_early_ua"] == pytest.approx(300.0, rel=0.05)
-    assert found["assist_source_early_ns"] == pytest.approx(0.4, rel=0.05)
-    assert found["assist_source_ua"] == pytest.approx(110.0, rel=0.02)
-    assert found["assist_source_ns"] == pytest.approx(1.1, rel=0.02)
+    for name, (current, width, early, early_width) in (("sink", (150.0, 1.2, 450.0, 0.2)),
+                                                       ("source", (110.0, 1.1, 300.0, 0.4))):
+        assert found[f"assist_{name}_early_ua"] == pytest.approx(early, rel=0.05)
+        assert found[f"assist_{name}_early_ns"] == pytest.approx(early_width, rel=0.05)
+        assert found[f"assist_{name}_ua"] == pytest.approx(current, rel=0.02)
+        assert found[f"assist_{name}_ns"] == pytest.approx(width, rel=0.02)
 
 
 def test_encoder_steps_flat_pulse_has_no_early_charge(tmp_path):

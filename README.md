@@ -81,7 +81,7 @@ OpenROAD flow and times the slow library on worst-case and the fast library on b
 
 The real-number model (model/) has the pins of tl_tx and tl_rx, with a valid output on tl_rx and a
 route length in mm per bit, and computes each symbol's latency at every event: the encoder's
-switching delay, the assist's rectangle of charge, the route's 0.38 R C delay, the input node's
+switching delay, the assist's pulse as an early step and a plateau, the route's 0.38 R C delay, the input node's
 K di/dt = i (j - i) with K = (C_in + C_route) n kT/q, the overdrive charge that each comparator node
 takes after its trip, and the gate, completion and acknowledge delays. The node carries over from
 symbol to symbol. Supplies out of range, range pins not one-hot, a missing or settling bias and a
@@ -95,7 +95,7 @@ doc/datasheet.rst describes the pins, timing, controllers and model, with the sp
 
 ## Results
 
-Every figure here comes from the clean-clone CI run of commit 98b08b4 (`.ci/run` with an empty HOME on
+Every figure here comes from the clean-clone CI run of commit 85ea141 (`.ci/run` with an empty HOME on
 8 cores) unless it names another run. In every link, bit, trip, rangeswitch, coupling and power run
 tl_dmir, tl_drest, tl_enc and tl_assist are extracted, and tl_bias, tl_rxbias, tl_ackrx, tl_ackdrv,
 tl_c2 and the kit cells come from their schematics, which is why signoff words each row as met "on
@@ -119,7 +119,7 @@ the same run.
 | threshold_high_sigma_stretch | at most 2.5 % of I | 3.3 |  |  |  |
 | supplies_tx_low | at most 0 words | 0 | 0 | 0 | 0 |
 | supplies_tx_high | at most 0 words | 0 | 0 | 0 | 0 |
-| model_latency | at most 15 % | 12.03 | 11.04 | 8.82 | 17.25 |
+| model_latency | at most 15 % | 8.05 | 8.05 | 7.62 | 9.24 |
 | model_bench | at most 0 checks | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 checks | 0 |  |  |  |
 | logic_reset | at most 0 outputs | 0 |  |  |  |
@@ -142,24 +142,19 @@ the same run.
 | flow_electrical_violations | at most 0 violations | 0 |  |  |  |
 
 
-Every row is met except model_latency at fast_cold (17.25% against 15%, the slow range with the
-assist, a one after a one), which signoff/pending lists, so trilink ends SIGNOFF OPEN. The stretch
-row for the 1.5I threshold (3.34% of I against 2.5%) is missed and gates nothing. That CI run ended
-in SIGNOFF FAIL only because the patch of the planted fault rx_ack_follows_done no longer applied
-to tl_rx_ctrl; the patch was remade and caught by hand (74 failures), and the drawn cells'
-configurations, which run after trilink, did not run in it. It took 2574 s and 204 CPU minutes, of
-which the model's Verilator builds at -Os took about 16 and the two model faults at four corners
-about 28, and the commit that lands builds Verilator at -O0 (about 3 CPU minutes for both). A clean-clone
-run of 598d92d, which also stopped a model that failed its own benches before its block runs, took
-1871 s and 152 CPU minutes, but signoff then refused the model fault (the command had not read
-$SIGNOFF_NETLIST), so that early stop was taken out again; the model faults at four corners add
-back about 14 CPU minutes. The drawn cells' configurations did not run in either of these CI runs.
+Every row is met, and trilink and the four drawn cells end SIGNOFF PASS. The stretch row for the
+1.5I threshold (3.34% of I against 2.5%) is missed and gates nothing. The model's latency is within
+9.2% of the one-bit bench at every corner in both ranges and both modes (doc/datasheet.rst, Model),
+after each assist pulse was taken as an early step and a plateau (doc/failures.rst). The run took
+1798 s and 168 CPU minutes, above the budget of about 150, which signoff/pending keeps open: the
+28 locked link runs take about 95 CPU minutes, spent evaluating the PSP devices of the extracted
+cells.
 
 The model was also compared by hand at tt with the assist on routes of 3 mm and 8 mm, which no
-characterisation run uses, and on 5 mm with each island reacting in 5 ns instead of 0.05 ns
-(doc/datasheet.rst, Model): the largest error is 7.6% (fast range) and 13.2% (slow range) at 3 mm,
-19.9% and 16.5% at 8 mm, and 9.8% and 9.5% at the slower turnaround. The model stays slow on 8 mm,
-because one slope factor and one input capacitance serve both sides of idle.
+characterisation run uses, and on 5 mm with each island reacting in 5 ns instead of 0.05 ns, with
+the parameters of the tt run above (doc/datasheet.rst, Model): the largest error is 2.9% (fast
+range) and 4.3% (slow range) at 3 mm, 14.5% and 9.0% at 8 mm, and 3.0% and 2.2% at the slower
+turnaround. On 8 mm the model is slowest on pairs of equal symbols.
 
 | Figure | Fast range | Slow range | Corner | Run |
 |---|---|---|---|---|
@@ -233,12 +228,12 @@ corner in these runs, because `signoff sim` does not cross them.
 
 These runs took about 19 CPU minutes in all, outside CI.
 
-A link run takes at most 2.1 CPU minutes alone (slow_cold, slow range, 126 s), so the link bench
-allows 6. A rangeswitch run takes 1.75 CPU minutes at slow_hot, a model run 6.9 CPU minutes at
-slow_cold, the slowest, and a trip mismatch sample 5.8 CPU seconds. .ci/run prints its own wall time, and
-its CPU time is given with each clean-clone run above.
+A slow-range link run takes 4.2 CPU minutes alone at slow_cold and a fast-range one 2.5, so the link
+bench allows 6. A rangeswitch run took 3.4 CPU minutes at slow_cold, a model run 5.3 at tt and 5.0
+at slow_hot, and a trip mismatch sample about 9 CPU seconds in CI. .ci/run prints its own wall time,
+and its CPU time is given with each clean-clone run above.
 
-Nine planted faults run in every `signoff run`, each a patch applied to a copy of the project.
+Ten planted faults run in every `signoff run`, each a patch applied to a copy of the project.
 The two in tl_enc and tl_assist change the schematic that the layout script reads, and the fault
 rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still matches:
 
@@ -253,7 +248,7 @@ rebuilds the drawn cell, so the slip reaches the extracted netlist and LVS still
 | tests/faults/layout_assist_short.patch | a stray Via2 shorts start_b to req_in in tl_assist | LVS of signoff/tl_assist.toml |
 | tests/faults/rx_ack_follows_done.patch | rx_ack follows the synchronised done instead of the capture | logic_bench |
 | tests/faults/tx_no_present.patch | tl_tx_ctrl loses its presentation state, so data_in and req_in change on one edge | logic_bench |
-| tests/faults/model_latency_double.patch | the model applies the encoder's switching delay twice | model_bench |
+| tests/faults/model_latency_double.patch | the model applies the encoder's switching delay twice | the model's own benches with every corner's committed parameters (`make modelbench`) |
 
 Every row of the specification that is not met, and every part not built yet, is listed with its
 reason in signoff/pending, which CI prints.
@@ -267,7 +262,8 @@ everything that failed is on the pending list.
 
 ## Use
 
-Run the link at the typical corner in both ranges:
+Run the link at the typical corner, each locked row at its own range and supplies (seven link
+runs, about 4 minutes on 8 cores and 23 CPU minutes, after the build):
 
     make link
 
@@ -280,7 +276,9 @@ Magic and Netgen (used by `signoff` for LVS and extraction), Yosys and OpenROAD-
 $FLOW_HOME for the flow, Python 3 with pytest, and `signoff`. `make layout` draws the four drawn
 cells into build/layout/, which is never committed, and `make png` redraws their pictures in doc/.
 
-Other targets: `make bit`, `make trip` and `make assist` run those benches at tt, `make logic` runs
+Other targets: `make bit`, `make trip` and `make assist` run those benches at tt, each row at its
+own ranges and supplies, `make modelbench` runs the model's own benches with the committed
+parameters of every corner, `make logic` runs
 the logic bench and the reset test, `make flow` the OpenROAD flow of both controllers, `make mtbf`
 the synchronisers' MTBF at the slow corners (outside CI), and `make
 shares` the device-group shares of the trip sigma (about 13 CPU minutes, outside CI). `make bus32`
