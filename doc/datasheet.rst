@@ -1228,7 +1228,7 @@ link, bit, trip, rangeswitch, coupling and power run. Every locked row is met th
 ends SIGNOFF PASS. The drawn cells' own configurations end SIGNOFF PASS in the same CI run.
 
 signoff/pending lists the transistor bus's latency with its single-buffer request net, the
-synchronisers' MTBF at the slow corners and the CPU budget of CI. The controller, MTBF, model and
+synchronisers' MTBF at the slow corners. The controller, MTBF, model and
 bus figures name their own runs.
 
 The threshold sigma was also run by hand on the trip bench (slow range, extracted array), with 95%

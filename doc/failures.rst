@@ -343,6 +343,7 @@ CI passed its CPU budget
    now runs the model's own benches on every corner's committed parameters instead of the four
    block runs (about 14 CPU minutes), and the block runs' step cap went from 50 to 200 ps where
    the circuit settles between steps. The clean-clone CI run of 85ea141 took 1798 s and 168 CPU
-   minutes (10107 s). The budget stays open, and drawn cells with fewer fingers are the remedy
-   left.
+   minutes (10107 s), and that of 914843c, with the same benches, 1569 s and 144 CPU minutes
+   (8649 s). The budget holds on the second run only, so its margin is thin, and drawn cells with
+   fewer fingers are the way to widen it.
 
