@@ -1227,9 +1227,9 @@ doc/figures.py from its run folders, with tl_dmir, tl_drest, tl_enc and tl_assis
 link, bit, trip, rangeswitch, coupling and power run. Every locked row is met there, and trilink
 ends SIGNOFF PASS. The drawn cells' own configurations end SIGNOFF PASS in the same CI run.
 
-signoff/pending lists the transistor bus's latency with its single-buffer request net, the
-synchronisers' MTBF at the slow corners. The controller, MTBF, model and
-bus figures name their own runs.
+signoff/pending lists the transistor bus's latency with its single-buffer request net and the
+synchronisers' MTBF at the slow corners. The controller, MTBF, model and bus figures name their own
+runs.
 
 The threshold sigma was also run by hand on the trip bench (slow range, extracted array), with 95%
 bounds from the chi-square distribution:
