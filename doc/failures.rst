@@ -322,6 +322,13 @@ Model slow on every one with the assist at fast_cold
    85ea141 the slow range with the assist is within 6.6% at fast_cold, and the largest error of
    any corner, 9.2%, is in the plain link.
 
+Completion bench lost its last handshake at slow_hot
+   To save CPU time the ctree block run was given the link's 100 ps d_cosim delay and step cap in
+   place of 10 ps. Each island output then came 90 ps later, the sixteen handshakes no longer fit
+   in the bench's 100 ns at slow_hot, and the measure of the sixteenth ack failed, so the model
+   bench gave no figure there and the enc_one_leg_units fault could catch nothing. The run saved
+   under a second of its 27 CPU seconds, so the bench keeps its 10 ps delay.
+
 CI passed its CPU budget
    The equation model's bench (about 7 CPU minutes a corner), its Verilator builds at -Os (16 CPU
    minutes, mostly the 32-bit bus) and the two model faults at four corners took the clean-clone CI
