@@ -377,7 +377,7 @@ The link starts in this order:
 The range pins change only while the link is idle. tl_tx_ctrl moves both pins on one edge and
 restarts its settle count, and a word may follow t_settle after the change. tl_bias lags the wire
 current as much as the thresholds, so the wire-to-threshold ratio stays near 1 during the ramp. With
-both pins high both ranges add (52 uA), a code that decodes but is not used.
+both pins high tl_bias gives the fast range (40 uA), a code that is not used.
 
 .. include:: figures/startup.rst
 
@@ -415,9 +415,11 @@ Supplies
    swings wack with peaks near 10 mA.
 Decoupling
    The macros hold the decoupling of the decoders' shared bias gates (tl_drest) and no supply
-   decoupling. The benches hold none beyond the straps, so island decoupling is not needed for the
-   figures here. Where an island adds it, it goes on the island grid at the strap ends, and the
-   acknowledge pair gets its own.
+   decoupling. The benches' 2 ohm straps are shunted by 1 nH, so they carry no series inductance.
+   With series inductance on the vack and vsack straps and no decoupling between them, the
+   acknowledge driver's edges ring vack above the 1.5 V rating (found by hand at fast_cold with 1 nH
+   in series), so the acknowledge pair needs its own decoupling at the macro. Where an island adds
+   more, it goes on the island grid at the strap ends.
 Reference
    iref takes 10 uA from island A's supply. I, the levels, the thresholds and the assist pulse
    scale with it.

@@ -305,6 +305,12 @@ schematic, and unless a row names another run they come from the signoff run of 
        and vsack.
      - coupling bench prints the idle input node's swing against the decoders' own ground, with
        the rails in: 2.8 to 5.4 mV (the clean-clone CI run of commit 2cd9538), no false edge. The link rows hold with the rails in. Done.
+   * - R31a
+     - With 1 nH in series on the vack and vsack straps and no decoupling, vack rings above its
+       1.5 V rating.
+     - loses margin (integration)
+     - Decoupling of the acknowledge pair at the macro (datasheet).
+     - by hand at fast_cold, no bench or decoupling value. Open.
    * - R32
      - The datasheet has no integration section, no supply current per supply, mode and corner, and
        some figures from older runs.
